@@ -1,0 +1,33 @@
+* Four synapses at full scale, both signs of the sum
+
+.include $ROOT/spice/mimquad.spice
+.include $ROOT/benches/row.inc
+
+.control
+* Drive every synapse to +100 mV by +100 mV
+alterparam x0=0.1
+alterparam x1=0.1
+alterparam x2=0.1
+alterparam x3=0.1
+alterparam w0=0.1
+alterparam w1=0.1
+alterparam w2=0.1
+alterparam w3=0.1
+reset
+op
+let out_positive = v(out) - v(vref)
+let swing_v = abs(out_positive)
+print out_positive swing_v
+
+* Turn every weight to -100 mV
+alterparam w0=-0.1
+alterparam w1=-0.1
+alterparam w2=-0.1
+alterparam w3=-0.1
+reset
+op
+let out_negative = v(out) - v(vref)
+let swing_v = abs(out_negative)
+print out_negative swing_v
+.endc
+.end

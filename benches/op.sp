@@ -1,0 +1,84 @@
+* Operating point of the row
+
+.include $ROOT/spice/mimquad.spice
+.include $ROOT/benches/row.inc
+
+.control
+let quad_margin = vector(5)
+let overdrive_min = vector(5)
+let overdrive_max = vector(5)
+let follower_min = vector(5)
+
+* Run zero input, then the four full-scale quadrants on every synapse
+let point = 0
+foreach xin 0 0.1 0.1 -0.1 -0.1
+  if point = 0
+    set win = 0
+  end
+  if point = 1
+    set win = 0.1
+  end
+  if point = 2
+    set win = -0.1
+  end
+  if point = 3
+    set win = 0.1
+  end
+  if point = 4
+    set win = -0.1
+  end
+  alterparam x0=$xin
+  alterparam x1=$xin
+  alterparam x2=$xin
+  alterparam x3=$xin
+  alterparam w0=$win
+  alterparam w1=$win
+  alterparam w2=$win
+  alterparam w3=$win
+  reset
+  op
+  echo "point $&point: x = $xin V, w = $win V"
+
+  * Print the row-level nodes
+  print v(xrow.vdds) v(xrow.vddt) v(xrow.pb) v(xrow.nb) v(xrow.nbt) v(xrow.sum) v(out) v(vref)
+
+  let margin = 1
+  let odmin = 1
+  let odmax = 0
+  let fmin = 1
+  foreach k 0 1 2 3
+    * Print the synapse nodes
+    print v(xrow.xsyn{$k}.gp) v(xrow.xsyn{$k}.gn) v(xrow.xsyn{$k}.sp) v(xrow.xsyn{$k}.sn) v(xrow.xsyn{$k}.op) v(xrow.xsyn{$k}.on)
+    * Print the follower, level-shifter and sink currents
+    print @n.xrow.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids] @n.xrow.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids]
+    print @n.xrow.xsyn{$k}.xshift.xmfp.nsg13_lv_pmos[ids] @n.xrow.xsyn{$k}.xshift.xmfn.nsg13_lv_pmos[ids]
+    print @n.xrow.xsyn{$k}.xfollow.xmsp.nsg13_lv_nmos[ids] @n.xrow.xsyn{$k}.xfollow.xmsn.nsg13_lv_nmos[ids]
+    let fmin = min(fmin, @n.xrow.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids])
+    let fmin = min(fmin, @n.xrow.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids])
+    foreach m 1 2 3 4
+      * Print each quad device: current, overdrive, margin of VDS over its saturation voltage
+      let ids_q = @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[ids]
+      let vgt_q = @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vgt]
+      let sat_q = @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vds] - @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vdss]
+      echo "synapse $k quad M$m: ids $&ids_q A, overdrive $&vgt_q V, VDS margin $&sat_q V"
+      let margin = min(margin, sat_q)
+      let odmin = min(odmin, vgt_q)
+      let odmax = max(odmax, vgt_q)
+    end
+  end
+  let quad_margin[point] = margin
+  let overdrive_min[point] = odmin
+  let overdrive_max[point] = odmax
+  let follower_min[point] = fmin
+  let point = point + 1
+end
+
+* Summarise: overdrive and follower current at zero input, drain margin over every point
+let quad_margin_mv = vecmin(quad_margin) * 1000
+let overdrive_low_v = overdrive_min[0]
+let overdrive_high_v = overdrive_max[0]
+let follower_min_ua = follower_min[0] * 1e6
+let follower_full_scale_ua = vecmin(follower_min) * 1e6
+print quad_margin_mv overdrive_low_v overdrive_high_v follower_min_ua follower_full_scale_ua
+.endc
+.end

@@ -1,0 +1,33 @@
+* One-synapse fixture: the bias, synapse 0 and the TIA of the row
+
+.param x0=0 w0=0 enstart={vdd} tenable=1
+
+* Supply, reference behind 10 kOhm, enable with a 1 ns edge
+vdd vdd 0 {vdd}
+vref vref_s 0 {vdd/2}
+rref vref_s vref 10k
+ven en 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
+
+* Input at 0.3 V and weight at 0.8 V common mode, each through 1 kOhm
+vinp0 inp0_s 0 dc {0.3+x0/2} ac 1
+vinn0 inn0_s 0 {0.3-x0/2}
+vwp0 wp0_s 0 {0.8+w0/2}
+vwn0 wn0_s 0 {0.8-w0/2}
+rinp0 inp0_s inp0 1k
+rinn0 inn0_s inn0 1k
+rwp0 wp0_s wp0 1k
+rwn0 wn0_s wn0 1k
+
+* Next stage: 2 pF to ground and 100 kOhm to the reference
+cload out 0 2p
+rload out vref 100k
+
+xbias vdd 0 en vdds vddt pb nb nbt enbuf enb bias
+xsyn0 vdds 0 inp0 inn0 wp0 wn0 pb nb sum synapse
+xtia vdd vddt 0 vref sum out nbt enbuf enb tia
+
+* Estimated wire loads as in the row
+xcvdds vdds 0 cparasitic c=20f
+xcpb pb 0 cparasitic c=20f
+xcnb nb 0 cparasitic c=20f
+xcsum sum 0 cparasitic c=20f

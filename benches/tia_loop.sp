@@ -1,0 +1,73 @@
+TIA loop gain testbench
+
+.include $ROOT/spice/tia.spice
+
+* Supply and reference
+Vdd vdd 0 {vdd}
+Vref vref_source 0 {vdd/2}
+Rref vref_source vref 10k
+
+* Enable and TIA header
+Venbuf enbuf 0 {vdd}
+Venb enb 0 0
+XHEADER vddt enb vdd vdd sg13_lv_pmos w=20u l=1u ng=2
+
+* NBT from one unit finger
+Inbt vdd nbt 2u
+XNBT nbt nbt 0 0 sg13_lv_nmos w=2u l=2u ng=1
+
+* Summing node
+Iin 0 sum dc 0
+Csum sum 0 1.5p
+
+* Tian probe between the feedback network and the summing node
+Vprobe feedback sum dc 0 ac 1
+Iprobe 0 sum dc 0 ac 0
+
+* Amplifier, feedback network and load
+XOTA vdd vddt 0 vref sum out nbt tia_ota
+XFEEDBACK vdd 0 feedback out enbuf enb tia_feedback
+Cload out 0 2p
+Rload out vref 100k
+
+.control
+* Measures print to /dev/null, so that only the named figures reach the log.
+save v(sum) i(Vprobe)
+
+* Read the margin at zero input and full scale
+foreach input 0 4u -4u
+  alter Iin dc = $input
+
+  * Inject voltage, then current
+  alter Vprobe acmag = 1
+  alter Iprobe acmag = 0
+  ac dec 40 10k 1g
+  set voltage_plot = $curplot
+  alter Vprobe acmag = 0
+  alter Iprobe acmag = 1
+  ac dec 40 10k 1g
+
+  * Combine the two injections into the return ratio
+  let voltage_ratio = -({$voltage_plot}.v(sum) + 1) / {$voltage_plot}.v(sum)
+  let current_ratio = -i(Vprobe) / (1 + i(Vprobe))
+  let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+  * VREF moves with the load current through its 10 kOhm, which closes a positive loop through INP.
+  * The return ratio at SUM therefore starts near -180 degrees, and the margin is its distance from -180 degrees at crossover.
+  let loop_mag = mag(loop)
+  let loop_phase = 180 / pi * ph(loop)
+  meas ac crossover when loop_mag=1 fall=1 > /dev/null
+  meas ac crossover_phase find loop_phase when loop_mag=1 fall=1 > /dev/null
+  let margin = 180 - abs(crossover_phase)
+  if $input = 0
+    let pm_deg = margin
+    let ugf_mhz = crossover / 1meg
+    print pm_deg ugf_mhz
+  else
+    let pm_full_scale_deg = margin
+    print pm_full_scale_deg
+  end
+end
+
+.endc
+.end

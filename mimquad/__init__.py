@@ -1,0 +1,5 @@
+"""mimquad measurement code."""
+
+
+class RecordError(Exception):
+    """A simulation record that cannot be measured."""

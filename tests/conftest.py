@@ -1,0 +1,74 @@
+"""Shared test fixtures."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+@pytest.fixture(scope="session")
+def cases():
+    """Folder of records that make_cases.py writes once per session."""
+    generator = ROOT / "tests" / "cases" / "make_cases.py"
+    result = subprocess.run([sys.executable, str(generator)],
+                            capture_output=True, text=True, timeout=600)
+    print(result.stdout, end="")
+    if result.returncode != 0:
+        pytest.fail(f"make_cases.py failed:\n{result.stdout}{result.stderr}")
+    return ROOT / "tests" / "cases" / "generated"
+
+
+class PostRun:
+    """Result of one post command with its figures parsed."""
+
+    def __init__(self, result):
+        self.returncode = result.returncode
+        self.stdout = result.stdout
+        self.stderr = result.stderr
+        self.lines = result.stdout.splitlines()
+        self.figures = {}
+        for line in self.lines:
+            match = FIGURE.match(line)
+            if match:
+                self.figures[match.group(1)] = float(match.group(2))
+        self.errors = [line for line in self.lines if line.startswith("Error")]
+
+
+@pytest.fixture
+def post():
+    """Run python -m mimquad.post from the project root, as signoff does."""
+
+    def run(folder, *arguments, vdd="1.2", signoff_dir=True):
+        environment = dict(os.environ, SIGNOFF_VDD=vdd, SIGNOFF_TEMP="27",
+                           SIGNOFF_CORNER="tt")
+        environment.pop("SIGNOFF_DIR", None)
+        if signoff_dir:
+            environment["SIGNOFF_DIR"] = str(folder)
+        result = subprocess.run(
+            [sys.executable, "-m", "mimquad.post", *arguments],
+            cwd=ROOT, env=environment, capture_output=True, text=True,
+            timeout=120)
+        return PostRun(result)
+
+    return run
+
+
+@pytest.fixture
+def run_folder(tmp_path):
+    """Make a run folder from a log and a raw file under chosen names."""
+
+    def make(log, raw, raw_name):
+        shutil.copy(log, tmp_path / "run.log")
+        shutil.copy(raw, tmp_path / raw_name)
+        return tmp_path
+
+    return make

@@ -1,0 +1,202 @@
+"""Post command line tests."""
+
+import math
+
+import pytest
+
+from mimquad import RecordError
+from mimquad.post import log_figure, window_mean
+
+SETTLE_US = 5 * math.log(100)
+RC_NOISE_UV = 3.31463
+
+
+def assert_failed(run, reason):
+    assert run.returncode == 1, run.stdout + run.stderr
+    assert len(run.errors) == 1 and reason in run.errors[0], run.stdout
+    assert run.figures == {}, run.stdout
+
+
+# figures from good records
+
+def test_thd(cases, post):
+    run = post(cases / "harmonics", "thd", "--raw", "thd.raw",
+               "--signal", "v(out)", "--freq", "1e3",
+               "--start", "1e-3", "--stop", "5e-3")
+    assert run.returncode == 0, run.stdout
+    assert run.figures["thd_db"] == pytest.approx(-33.0103, abs=0.01)
+
+
+def test_noise(cases, post):
+    run = post(cases / "noise", "noise", "--raw", "noise.raw",
+               "--density", "onoise_spectrum", "--fmin", "1",
+               "--fmax", "20e3", "--scale", "rt")
+    assert run.returncode == 0, run.stdout
+    assert run.figures["onoise_uv"] == pytest.approx(RC_NOISE_UV, rel=2e-3)
+    assert run.figures["inoise_na"] == pytest.approx(RC_NOISE_UV / 100,
+                                                     rel=2e-3)
+
+
+@pytest.mark.parametrize("raw", ["wakeup.raw", "wakeup_ascii.raw"])
+def test_settle(cases, post, raw):
+    run = post(cases / "wakeup", "settle", "--raw", raw,
+               "--signal", "v(out)", "--reference", "v(vref)",
+               "--enable", "v(en)", "--band", "0.01", "--hold", "20e-6",
+               "--stop", "150e-6", "--final-window", "2e-6")
+    assert run.returncode == 0, run.stdout
+    assert run.figures["settle_us"] == pytest.approx(SETTLE_US, rel=2e-3)
+
+
+def test_settle_threshold_from_supply(cases, post):
+    # a 3 V supply puts the threshold above the 1.2 V enable
+    run = post(cases / "wakeup", "settle", "--stop", "150e-6", vdd="3.0")
+    assert_failed(run, "no rising crossing of 1.5")
+
+
+def test_settle_not_held(cases, post):
+    run = post(cases / "wakeup", "settle", "--stop", "150e-6",
+               "--hold", "100e-6")
+    assert run.returncode == 0, run.stdout
+    assert math.isnan(run.figures["settle_us"])
+    assert any("did not settle" in line for line in run.lines)
+    assert run.errors == []
+
+
+def test_fullscale(cases, post):
+    run = post(cases / "quadrants", "fullscale", "--raw", "fullscale.raw",
+               "--current", "i_out", "--expected", "1e-6,-1e-6,-1e-6,1e-6",
+               "--full-scale", "1e-6")
+    assert run.returncode == 0, run.stdout
+    assert run.figures["error_pct"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_fullscale_one_vector(cases, post):
+    run = post(cases / "quadvector", "fullscale", "--current", "i_out",
+               "--expected=1e-6,-1e-6,-1e-6,1e-6")
+    assert run.returncode == 0, run.stdout
+    assert run.figures["error_pct"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_fullscale_swapped_sign(cases, post):
+    run = post(cases / "quadrants", "fullscale", "--current", "i(i_out)",
+               "--expected", "1e-6,1e-6,-1e-6,1e-6")
+    assert run.figures["error_pct"] == pytest.approx(197.0, rel=1e-6)
+
+
+def test_progress_on_stderr(cases, post):
+    run = post(cases / "quadrants", "fullscale")
+    assert "post: read" in run.stderr
+    assert all(" = " not in line for line in run.stderr.splitlines())
+
+
+# records that must fail
+
+@pytest.mark.parametrize("raw, reason", [
+    ("empty.raw", "empty raw file"),
+    ("truncated.raw", "truncated"),
+    ("truncated_ascii.raw", "truncated"),
+    ("short.raw", "short of the stop value"),
+    ("garbled.raw", "bad variable or point count"),
+    ("trailing.raw", "unexpected bytes"),
+])
+def test_settle_damaged_raw(cases, post, run_folder, raw, reason):
+    folder = run_folder(cases / "wakeup" / "run.log",
+                        cases / "damaged" / raw, "wakeup.raw")
+    run = post(folder, "settle", "--stop", "150e-6")
+    assert_failed(run, reason)
+
+
+def test_thd_truncated_raw(cases, post, run_folder):
+    folder = run_folder(cases / "harmonics" / "run.log",
+                        cases / "damaged" / "truncated.raw", "thd.raw")
+    run = post(folder, "thd", "--freq", "1e3", "--start", "1e-3",
+               "--stop", "5e-3")
+    assert_failed(run, "truncated")
+
+
+def test_aborted_log(cases, post, run_folder):
+    folder = run_folder(cases / "abort" / "run.log",
+                        cases / "wakeup" / "wakeup.raw", "wakeup.raw")
+    run = post(folder, "settle", "--stop", "150e-6")
+    assert_failed(run, "Timestep too small")
+
+
+def test_aborted_record(cases, post, run_folder):
+    folder = run_folder(cases / "wakeup" / "run.log",
+                        cases / "abort" / "abort.raw", "wakeup.raw")
+    run = post(folder, "settle", "--stop", "5e-6")
+    assert_failed(run, "short of the stop value")
+
+
+@pytest.mark.parametrize("kind", ["thd", "noise", "fullscale"])
+def test_aborted_log_every_kind(cases, post, run_folder, kind):
+    raws = {"thd": ("harmonics", "thd.raw"), "noise": ("noise", "noise.raw"),
+            "fullscale": ("quadrants", "fullscale.raw")}
+    source, name = raws[kind]
+    folder = run_folder(cases / "abort" / "run.log",
+                        cases / source / name, name)
+    extra = {"thd": ["--freq", "1e3", "--start", "1e-3", "--stop", "5e-3"]}
+    run = post(folder, kind, *extra.get(kind, []))
+    assert_failed(run, "reports a failure")
+
+
+def test_missing_vector(cases, post):
+    run = post(cases / "harmonics", "thd", "--signal", "v(sum)",
+               "--freq", "1e3", "--start", "1e-3", "--stop", "5e-3")
+    assert_failed(run, "no plot holds v(sum)")
+
+
+def test_missing_transimpedance(cases, post, run_folder):
+    folder = run_folder(cases / "wakeup" / "run.log",
+                        cases / "noise" / "noise.raw", "noise.raw")
+    run = post(folder, "noise")
+    assert_failed(run, "no line 'rt = NUMBER'")
+
+
+def test_noise_band_not_covered(cases, post):
+    run = post(cases / "noise", "noise", "--fmax", "200e3")
+    assert_failed(run, "covers")
+
+
+def test_fractional_thd_window(cases, post):
+    run = post(cases / "harmonics", "thd", "--freq", "1e3",
+               "--start", "1e-3", "--stop", "4.5e-3")
+    assert_failed(run, "not a whole number")
+
+
+def test_wrong_point_count(cases, post):
+    run = post(cases / "quadrants", "fullscale", "--expected", "1e-6,-1e-6")
+    assert_failed(run, "4 points, against 2 expected")
+
+
+def test_no_signoff_dir(cases, post):
+    run = post(cases / "quadrants", "fullscale", signoff_dir=False)
+    assert_failed(run, "SIGNOFF_DIR is not set")
+
+
+def test_bad_option(cases, post):
+    run = post(cases / "quadrants", "fullscale", "--expected", "one,two")
+    assert_failed(run, "not a list of numbers")
+
+
+def test_window_mean_weights_time():
+    assert window_mean([0.0, 1.0, 3.0], [0.0, 1.0, 3.0]) == pytest.approx(1.5)
+
+
+# transimpedance from the log
+
+def test_log_figure_takes_last_line():
+    text = "rt = 1000\nsome line\nrt = 5.5e4\n"
+    assert log_figure(text, "rt") == 5.5e4
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("no figure here\n", "no line"),
+    ("rt = -5e4\n", "not a positive"),
+    ("rt = 0\n", "not a positive"),
+    ("rt = nan\n", "not a positive"),
+    ("rt = 5e4\nrt = open\n", "not a number"),
+])
+def test_log_figure_refused(text, reason):
+    with pytest.raises(RecordError, match=reason):
+        log_figure(text, "rt")
