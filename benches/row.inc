@@ -7,11 +7,12 @@
 * Enable level before its edge, and the edge
 .param enstart={vdd} tenable=1
 
-* Supply, reference behind 10 kOhm, enable with a 1 ns edge
+* Supply, reference behind 10 kOhm, enable with a 1 ns edge behind 1 kOhm
 vdd vdd 0 {vdd}
 vref vref_s 0 {vdd/2}
 rref vref_s vref 10k
-ven en 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
+ven en_s 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
+ren en_s en 1k
 
 * Inputs at 0.3 V and weights at 0.8 V common mode, each through 1 kOhm
 vinp0 inp0_s 0 dc {0.3+x0/2} ac {xac/2} sin({0.3+x0/2} {xamp/2} {xfreq})

@@ -2,11 +2,12 @@
 
 .param x0=0 w0=0 enstart={vdd} tenable=1
 
-* Supply, reference behind 10 kOhm, enable with a 1 ns edge
+* Supply, reference behind 10 kOhm, enable with a 1 ns edge behind 1 kOhm
 vdd vdd 0 {vdd}
 vref vref_s 0 {vdd/2}
 rref vref_s vref 10k
-ven en 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
+ven en_s 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
+ren en_s en 1k
 
 * Input at 0.3 V and weight at 0.8 V common mode, each through 1 kOhm
 vinp0 inp0_s 0 dc {0.3+x0/2} ac 1
@@ -31,3 +32,7 @@ xcvdds vdds 0 cparasitic c=20f
 xcpb pb 0 cparasitic c=20f
 xcnb nb 0 cparasitic c=20f
 xcsum sum 0 cparasitic c=20f
+xcnbt nbt 0 cparasitic c=10f
+xcvddt vddt 0 cparasitic c=10f
+xcenbuf enbuf 0 cparasitic c=10f
+xcenb enb 0 cparasitic c=10f

@@ -11,7 +11,8 @@
 vdd vdd 0 {vdd}
 vref vref_s 0 {vdd/2}
 rref vref_s vref 10k
-ven en 0 {vdd}
+ven en_s 0 {vdd}
+ren en_s en 1k
 
 * Inputs and weights through 1 kOhm, shared by the four synapses
 vinp inp_s 0 {0.3+xin/2}
@@ -35,6 +36,10 @@ xcvdds vdds 0 cparasitic c=20f
 xcpb pb 0 cparasitic c=20f
 xcnb nb 0 cparasitic c=20f
 xcsum sum 0 cparasitic c=20f
+xcnbt nbt 0 cparasitic c=10f
+xcvddt vddt 0 cparasitic c=10f
+xcenbuf enbuf 0 cparasitic c=10f
+xcenb enb 0 cparasitic c=10f
 
 * Tian probe: every loop through VREF and through RT passes this wire
 vprobe amplifier out dc 0 ac 1

@@ -11,5 +11,11 @@
 * Run 20 us past the limit and 20 us more to show that the output holds
 tran 10n 50u 0 50n
 write wakeup.raw v(out) v(vref) v(en)
+
+* Show the output at rest in power-down and awake at full scale
+let swing = v(out) - v(vref)
+meas tran asleep_v avg swing from=3u to=4.9u
+meas tran awake_v avg swing from=45u to=50u
+print asleep_v awake_v
 .endc
 .end

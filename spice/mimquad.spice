@@ -19,4 +19,10 @@ XCVDDS VDDS VSS cparasitic c=20f
 XCPB PB VSS cparasitic c=20f
 XCNB NB VSS cparasitic c=20f
 XCSUM SUM VSS cparasitic c=20f
+
+* Estimated wire loads from the bias to the TIA, about 60 um each
+XCNBT NBT VSS cparasitic c=10f
+XCVDDT VDDT VSS cparasitic c=10f
+XCENBUF ENBUF VSS cparasitic c=10f
+XCENB ENB VSS cparasitic c=10f
 .ends mimquad
