@@ -20,19 +20,20 @@ XNBT nbt nbt 0 0 sg13_lv_nmos w=2u l=2u ng=1
 Iin 0 sum dc 0
 Csum sum 0 1.5p
 
-* Tian probe between the feedback network and the summing node
-Vprobe feedback sum dc 0 ac 1
-Iprobe 0 sum dc 0 ac 0
-
 * Amplifier, feedback network and load
-XOTA vdd vddt 0 vref sum out nbt tia_ota
-XFEEDBACK vdd 0 feedback out enbuf enb tia_feedback
+XOTA vdd vddt 0 vref sum amplifier nbt tia_ota
+XFEEDBACK vdd 0 sum out enbuf enb tia_feedback
 Cload out 0 2p
 Rload out vref 100k
 
+* Tian probe at the amplifier's output
+* Both loops pass here: the negative one through RT and the positive one through the load and VREF's 10 kOhm.
+Vprobe amplifier out dc 0 ac 1
+Iprobe 0 out dc 0 ac 0
+
 .control
 * Measures print to /dev/null, so that only the named figures reach the log.
-save v(sum) i(Vprobe)
+save v(amplifier) v(out) i(Vprobe)
 
 * Read the margin at zero input and full scale
 foreach input 0 4u -4u
@@ -48,17 +49,14 @@ foreach input 0 4u -4u
   ac dec 40 10k 1g
 
   * Combine the two injections into the return ratio
-  let voltage_ratio = -({$voltage_plot}.v(sum) + 1) / {$voltage_plot}.v(sum)
+  let voltage_ratio = -{$voltage_plot}.v(amplifier) / {$voltage_plot}.v(out)
   let current_ratio = -i(Vprobe) / (1 + i(Vprobe))
   let loop = (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
-
-  * VREF moves with the load current through its 10 kOhm, which closes a positive loop through INP.
-  * The return ratio at SUM therefore starts near -180 degrees, and the margin is its distance from -180 degrees at crossover.
   let loop_mag = mag(loop)
-  let loop_phase = 180 / pi * ph(loop)
+  let loop_phase = 180 / pi * cph(loop)
   meas ac crossover when loop_mag=1 fall=1 > /dev/null
   meas ac crossover_phase find loop_phase when loop_mag=1 fall=1 > /dev/null
-  let margin = 180 - abs(crossover_phase)
+  let margin = 180 + crossover_phase
   if $input = 0
     let pm_deg = margin
     let ugf_mhz = crossover / 1meg

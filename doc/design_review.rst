@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of mimquad was read, before any circuit existed, for faults in normal
-operation, at the limits of the ranges and at mode changes, and against its own
-budgets. A second reading of the plan against the specification added two cases
-(S1 and S2). Each finding below was worked through by hand from the kit's
-device data and has been fixed in the plan or the circuit. The table names the
+The architecture of mimquad was read, before any circuit existed, for faults in
+normal operation, at the limits of the ranges and at mode changes, and against
+its own budgets. A second reading of the architecture against the
+specification added two cases (S1 and S2). Each finding below was worked
+through by hand from the kit's device data and has been fixed in the
+architecture or the circuit. The table names the
 run or test that covers each one. Runs named ``signoff run`` are the CI run of
 ``signoff/mimquad.toml`` on the schematic at the corners tt, ss_cold, ss_hot
 and ff_hot. Runs named ``make crossings`` use ``benches/crossings.toml``

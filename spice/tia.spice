@@ -4,18 +4,20 @@
 * Every n-well goes to VDD, because VDDT collapses in power-down while OUT stays at VREF.
 
 * First stage
-XMT TAIL NBT VSS VSS sg13_lv_nmos w=4u l=2u ng=2 $ two NBT fingers, 4 uA
+XMT TAIL NBT VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ one NBT finger, 2 uA, which lowers gm1 and leaves current for XM6
 XM1 X INP TAIL VSS sg13_lv_nmos w=16u l=4u ng=2 $ 64 um^2 each for 0.7 mV of pair offset
 XM2 D INN TAIL VSS sg13_lv_nmos w=16u l=4u ng=2 $ matches XM1
 XM3 D D VDDT VDD sg13_lv_pmos w=6u l=4u ng=1 $ long for low flicker and low gm against the pair
 XM4 X D VDDT VDD sg13_lv_pmos w=6u l=4u ng=1 $ matches XM3
 
 * Output stage
-XM5 OUT X VDDT VDD sg13_lv_pmos w=6u l=0.5u ng=1 $ short for gm and low load on X; X sits at the level of D
-XM6 OUT NBT VSS VSS sg13_lv_nmos w=12u l=2u ng=6 $ six NBT fingers, 12 uA against 7 uA of peak load
+XM5 OUT X VDDT VDD sg13_lv_pmos w=12u l=0.5u ng=1 $ 16 times XM4's W/L, so it carries XM6's current with X near the level of D; short for gm
+XM6 OUT NBT VSS VSS sg13_lv_nmos w=14u l=2u ng=7 $ seven NBT fingers, 16 uA, still 9 uA at ss, 1.14 V against 7 uA of peak load
 
 * Miller compensation
-XRZ X Z VSS rppd w=0.5u l=200u b=0 $ 100 kOhm puts the zero on the output pole
+* The zero sits well below crossover, so the loop crosses on the output stage with the zero's lead.
+* Crossover then grows with the square of the bias current, which peaks at ff, 0 C, 1.26 V.
+XRZ X Z VSS rppd w=0.5u l=160u b=0 $ 81 kOhm, zero near 1.8 MHz; at 92 kOhm the margin at ff, 0 C, 1.26 V falls to 70 degrees
 XCC Z OUT cap_cmim w=28u l=28u $ 1.2 pF
 
 * Estimated wire loads
@@ -26,8 +28,8 @@ XWOUT OUT VSS cparasitic c=10f
 .ends tia_ota
 
 .subckt tia_feedback VDD VSS SUM OUT ENBUF ENB
-XRT OUT FB VSS rppd w=0.5u l=110u b=0 $ RT, 56 kOhm at tt, set by l alone
-XCF OUT FB cap_cmim w=24u l=24u $ 0.86 pF, closed loop near 3 MHz
+XRT OUT FB VSS rppd w=0.5u l=104u b=0 $ RT, 53 kOhm at tt, set by l alone for a largest full-scale swing of 0.27 V (ff, 0 C, 1.26 V)
+XCF OUT FB cap_cmim w=24u l=24u $ 0.86 pF, feedback corner near 3.5 MHz
 
 * Feedback switch
 * The switch sits at the virtual-ground end, so its on-resistance stays linear.
