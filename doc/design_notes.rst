@@ -70,25 +70,54 @@ Output sink starved at low NBT
    With 30 % less NBT current and +4 uA in, five sink fingers gave 33 to 45
    degrees. Six fingers give 54 degrees or more.
 
+Phase margin 36 degrees at ff, 0 C, 1.26 V
+   In the row, with the real bias and the synapses' 0.37 pF on SUM in place
+   of the 1.5 pF of the block bench, the stability bench read 36 to 49
+   degrees at ff, 0 C, 1.26 V and 40 to 52 degrees at ff, 85 C, 1.26 V with
+   the slow passives (``make crossings``). The nulling resistor (104 kOhm)
+   sat far above the pole-cancelling value, so the zero lay well below
+   crossover and crossover grew with the square of the bias current, which
+   is 64 % up at ff, 0 C, 1.26 V. RZ is now 81 kOhm, the tail one NBT finger
+   and the output sink seven, with the output PMOS widened to carry it. The
+   margin is 84 degrees or more at every corner and crossing. Both crossings
+   are kept as corners of the CI run (ff_cold_high and ff_hot_wcs). A
+   classic RZ of 10 to 31 kOhm was tried first and moved crossover into the
+   lag of RT and CF against SUM, so it was dropped.
+
+Output stage starved at ss, 1.14 V
+   With six sink fingers the output sink carried 8.4 uA at ss, 1.14 V
+   against 7.1 uA of peak load at negative full scale, which left the output
+   PMOS 1.2 uA and collapsed the margin there. Seven fingers fix it, paid
+   for with one tail finger.
+
 Loop read across SUM
    Opened at SUM, the return ratio starts near -180 degrees, because VREF's
    10 kOhm and the 100 kOhm load close a second, positive loop through the
    OTA's non-inverting input. The row's stability bench opens the loop at
    the amplifier's output, which every loop passes, and reads the margin
-   from 0 degrees. The block bench tia_loop keeps its probe at SUM and reads
-   the margin from -180 degrees.
+   from 0 degrees. The block bench tia_loop now opens the loop there too.
 
 Row
 ---
 
 VREF current in power-down
-   With the feedback switch held on (a copy with the switch's gates tied to
-   the rails), the powerdown bench at ff_hot read 631 nA from VREF against
-   26 nA from VDD. The collapsed VDDS lets each subtractor's output PMOS
-   conduct backwards from SUM, which RT holds at VREF. The switch on the
-   enable between RT and SUM cuts this path. With it the bench reads 126 nA
-   from VREF and 24 nA from VDD. Most of what is left is the off output
-   sink of the TIA, six NBT fingers that leak about 96 nA from OUT.
+   With the feedback switch held on (the planted fault
+   feedback_switch_held_on), the powerdown bench at ff_hot reads 635 nA
+   from VREF against 25 nA from VDD, so the VDD row alone passes. The
+   collapsed VDDS lets each subtractor's output PMOS conduct backwards from
+   SUM, which RT holds at VREF. The switch on the enable between RT and SUM
+   cuts this path. With it the bench reads 130 nA from VREF and 24 nA from
+   VDD (``signoff run``). Of the VREF current, the off output sink leaks
+   about 77 nA from OUT, the switch's NMOS 33 nA and the output PMOS,
+   conducting backwards, 14 nA. A sink of smaller W/L on a gate bias of the
+   TIA's own was tried and leaked more (172 nA), because it mirrors the off
+   current of an NBT finger.
+
+Largest full-scale swing
+   With RT at 56 kOhm the mac bench read 0.284 V at ff, 0 C, 1.26 V, over
+   the 0.27 V that leaves 10 % of the specification's 0.30 V. RT was cut to
+   53 kOhm, which gives 0.269 V there and 0.118 V at the smallest crossing
+   (ss, 85 C, 1.14 V with the fast passives).
 
 Benches
 -------

@@ -4,9 +4,10 @@ Design review
 The architecture of mimquad was read, before any circuit existed, for faults in
 normal operation, at the limits of the ranges and at mode changes, and against
 its own budgets. A second reading of the architecture against the
-specification added two cases (S1 and S2). Each finding below was worked
-through by hand from the kit's device data and has been fixed in the
-architecture or the circuit. The table names the
+specification added two cases (S1 and S2). The findings R1 to R11 were worked
+through by hand from the kit's device data, and S1 and S2 by reading alone;
+S1 was then shown in simulation. Each has been fixed in the architecture or
+the circuit, or is bound to a part that is not built yet. The table names the
 run or test that covers each one. Runs named ``signoff run`` are the CI run of
 ``signoff/mimquad.toml`` on the schematic at the corners tt, ss_cold, ss_hot
 and ff_hot. Runs named ``make crossings`` use ``benches/crossings.toml``
@@ -29,8 +30,8 @@ outside CI.
        floor of 0.10 V. RT is chosen from a run of every corner and
        crossing for a largest swing near 0.27 V.
      - mac, mac_positive and mac_negative rows in ``signoff run``;
-       mac in ``make crossings`` (0.124 V at ss_hot_bcs, 0.284 V at
-       ff_cold_high).
+       mac in ``make crossings`` (0.118 V at ss, 85 C, 1.14 V with the
+       fast passives; 0.269 V at ff, 0 C, 1.26 V).
    * - R2
      - A quad threshold 70 mV lower than planned (0.22 V at VSB = 0.3 V)
        overdrives the quad, starves the followers at ss, 0 C and takes
@@ -79,8 +80,8 @@ outside CI.
      - Each NMOS mirror device is two L = 10 um devices in series. The
        bench reads the synapse's own current as (OUT - SUM) / RT. The OTA
        is sized for 1 mV of input offset sigma.
-     - offset row (30 samples at tt) in ``signoff run``; 300 samples by
-       ``make offset300``.
+     - offset row (30 samples at tt, 30.9 nA) in ``signoff run``; 300
+       samples by ``make offset300`` (35.8 nA).
    * - R8
      - A transient that aborts still writes a well-formed raw file, and
        a measurement on it passes.
@@ -121,9 +122,11 @@ outside CI.
        at the virtual-ground end where its resistance is linear, so SUM
        is cut off from OUT in power-down. The powerdown bench prints the
        VDD current, the VREF current and their sum, and the sum has a row
-       of its own. With the switch held on, the VREF current read 631 nA
-       and the VDD current 26 nA; with it, 126 nA and 24 nA.
-     - powerdown and powerdown_total rows at ff_hot in ``signoff run``.
+       of its own. With the switch held on, the VREF current reads 635 nA
+       and the VDD current 25 nA; with it, 130 nA and 24 nA.
+     - powerdown and powerdown_total rows at ff_hot in ``signoff run``;
+       the planted fault feedback_switch_held_on, which the
+       powerdown_total row catches.
    * - S2
      - The rows that the specification wants on extracted transistors are
        judged on the schematic, and a drawn core of one synapse leaves

@@ -18,7 +18,26 @@ Full scale is +-1 uA a synapse at +-100 mV on input and weight (G = 100 uA/V^2).
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (estimated wire loads, junction areas from the kit), made by `signoff run signoff/mimquad.toml`, the CI run, at the corners of the table. No layout is drawn yet, so no figure is extracted, and the model row has no figure yet.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold_high | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| Full scale of one synapse, worst of four quadrants (%) | at most 10 at tt | 3.9 | | | | | |
+| Four synapses at full scale, \|OUT - VREF\| (V), + / - | 0.10 to 0.30 | 0.221 / 0.209 | 0.230 / 0.223 | 0.153 / 0.144 | 0.165 / 0.148 | 0.269 / 0.251 | 0.201 / 0.180 |
+| THD of one synapse, 1 kHz, 80 mV, w = +100 mV (dB) | at most -30 | -48.9 | -45.0 | -47.5 | -51.3 | -50.7 | -51.3 |
+| -3 dB bandwidth, input to OUT (kHz) | at least 100 | 1248 | 941 | 774 | 1340 | 1785 | 1104 |
+| Output noise current of one synapse, 1 Hz to 20 kHz (nA rms) | at most 4 | 1.02 | 0.98 | 0.79 | 0.93 | 1.23 | 0.91 |
+| Offset current of one synapse, sigma of 30 samples (nA) | at most 60 at tt | 30.9 | | | | | |
+| Supply power, four synapses active (uW) | at most 240 at tt | 201 | | | | | |
+| Power-down current from VDD (nA) | at most 200 at ff_hot | | | | 24.3 | | |
+| Power-down current from VDD and VREF together (nA) | at most 200 at ff_hot | | | | 154 | | |
+| Wake-up to 1 % (us) | at most 20 | 1.05 | 1.40 | 1.69 | 0.96 | 0.74 | 1.16 |
+| Phase margin of the TIA loop, worst of three inputs (deg) | at least 45 | 101 | 96.5 | 99.6 | 97.5 | 83.9 | 95.9 |
+| Model against transistors (%) | at most 5 | not built | | | | | |
+
+The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C), ff_hot (1.26 V, 85 C), ff_cold_high (1.26 V, 0 C) and ff_hot_wcs (1.26 V, 85 C with the slow passives). The slow corners take the slow passives and ff_hot and ff_cold_high the fast ones. Stretch rows: THD is under -40 dB and noise under 2 nA rms at every corner. The same run holds the operating point to its own rows at every corner: quad overdrive 0.11 to 0.14 V at zero input, every weight follower at 4.3 uA or more, and every quad device at least 99 mV above its saturation voltage at zero input and at the four full-scale quadrants. `make offset300` gave an offset sigma of 35.8 nA from 300 samples at tt (schematic). `make crossings` (schematic, eight crossings of process, supply, temperature and passives) holds the mac, wakeup, stability and operating-point rows at each of them: the smallest full-scale swing is 0.118 V (ss, 85 C, 1.14 V, fast passives) and the least drain margin 81 mV (fs, 0 C, 1.14 V).
+
+Open items stand in `signoff/pending`: the model, the layout and its rules script, and the faults that come with them.
 
 ## Ports
 
@@ -55,4 +74,4 @@ Outside CI, `make crossings` runs the short benches at the crossings of the supp
 | `tests/` | pytest; `tests/cases/` holds the generator of the test records, `tests/faults/` the planted faults |
 | `doc/` | design review table and design notes |
 
-The raw-file reader is the project's own (`mimquad/raw.py`, under 300 lines). The package index has general readers of SPICE raw files, but the measurements must refuse a damaged or short record outright (an empty file, a file cut short of its header's point count, bytes left over), and a short reader that the tests exercise case by case is easier to hold to that than a general package with its own policy on partial data. It also keeps the run-time dependencies to numpy and scipy.
+The raw-file reader is the project's own (`mimquad/raw.py`, under 300 lines). The maintained reader on the package index that names ngspice is spicelib (1.6.4 in the listing that was read), a toolkit for running and editing simulations that carries a raw-file reader among its tools. It was weighed from that listing alone; it was not installed or tried here. The measurements must refuse a damaged or short record outright (an empty file, a file cut short of its header's point count, bytes left over, a vector that is asked for and absent), and a short reader that the tests exercise case by case is easier to hold to that than a general toolkit with its own policy on partial data. The own reader also keeps the run-time dependencies to numpy and scipy.
