@@ -3,13 +3,15 @@
 PYTHON := build/venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ROWS := op fullscale mac thd bandwidth noise offset power powerdown wakeup stability
+# signoff sim names its folder after the benches, cut to 80 characters
+TYPICAL := build/signoff/mimquad.sim.$(shell echo $(ROWS) | tr ' ' '+' | cut -c1-80)
 
 .PHONY: all test venv pytest signoff pending crossings offset300 clean
 
 # Run every bench at the typical corner and print the results table
 all: venv
 	signoff sim signoff/mimquad.toml $(ROWS) --corner tt
-	@cat build/signoff/mimquad.sim.*/spec/table.md
+	@cat $(TYPICAL)/spec/table.md
 
 # Run what CI runs
 test: venv signoff pytest pending
