@@ -28,11 +28,4 @@ xsyn0 vdds 0 inp0 inn0 wp0 wn0 pb nb sum synapse
 xtia vdd vddt 0 vref sum out nbt enbuf enb tia
 
 * Estimated wire loads as in the row
-xcvdds vdds 0 cparasitic c=20f
-xcpb pb 0 cparasitic c=20f
-xcnb nb 0 cparasitic c=20f
-xcsum sum 0 cparasitic c=20f
-xcnbt nbt 0 cparasitic c=10f
-xcvddt vddt 0 cparasitic c=10f
-xcenbuf enbuf 0 cparasitic c=10f
-xcenb enb 0 cparasitic c=10f
+.include $ROOT/benches/wires.inc

@@ -32,14 +32,9 @@ xsyn2 vdds 0 inp inn wp wn pb nb sum synapse
 xsyn3 vdds 0 inp inn wp wn pb nb sum synapse
 xota vdd vddt 0 vref sum amplifier nbt tia_ota
 xfeedback vdd 0 sum out enbuf enb tia_feedback
-xcvdds vdds 0 cparasitic c=20f
-xcpb pb 0 cparasitic c=20f
-xcnb nb 0 cparasitic c=20f
-xcsum sum 0 cparasitic c=20f
-xcnbt nbt 0 cparasitic c=10f
-xcvddt vddt 0 cparasitic c=10f
-xcenbuf enbuf 0 cparasitic c=10f
-xcenb enb 0 cparasitic c=10f
+
+* Estimated wire loads as in the row
+.include $ROOT/benches/wires.inc
 
 * Tian probe: every loop through VREF and through RT passes this wire
 vprobe amplifier out dc 0 ac 1

@@ -1,0 +1,10 @@
+* Estimated wire loads of the row, for benches that compose it from its blocks
+
+xcvdds vdds 0 cparasitic c=20f
+xcpb pb 0 cparasitic c=20f
+xcnb nb 0 cparasitic c=20f
+xcsum sum 0 cparasitic c=20f
+xcnbt nbt 0 cparasitic c=10f
+xcvddt vddt 0 cparasitic c=10f
+xcenbuf enbuf 0 cparasitic c=10f
+xcenb enb 0 cparasitic c=10f
