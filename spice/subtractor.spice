@@ -13,10 +13,15 @@ XMPO IOUT OP VDDS VDDS sg13_lv_pmos w=22u l=4.5u ng=4
 XMND ON ON VDDS VDDS sg13_lv_pmos w=22u l=4.5u ng=4
 XMNO NM ON VDDS VDDS sg13_lv_pmos w=22u l=4.5u ng=4
 
-* NMOS mirror pulling from IOUT, each side two L = 10 um devices in series
-* because the models stop at L = 10 um, for 18 nA of offset at 5 uA
-XMDA NM NM NDA VSS sg13_lv_nmos w=4u l=10u ng=1
-XMDB NDA NM VSS VSS sg13_lv_nmos w=4u l=10u ng=1
-XMOA IOUT NM NOA VSS sg13_lv_nmos w=4u l=10u ng=1
-XMOB NOA NM VSS VSS sg13_lv_nmos w=4u l=10u ng=1
+* NMOS mirror pulling from IOUT
+* Each side is a wide top device over two narrow L = 10 um devices in series, because the models
+* stop at L = 10 um. The narrow bottom sets NM near VREF at every corner, so both PMOS copies see
+* the same VSD as IOUT and their common error is a gain error, not an offset.
+* The top device, four times the bottom pair's W/L, keeps the bottom pair's VDS equal on both sides.
+XMDA NM NM NDA VSS sg13_lv_nmos w=6u l=10u ng=1
+XMDB NDA NM NDB VSS sg13_lv_nmos w=3u l=10u ng=1
+XMDC NDB NM VSS VSS sg13_lv_nmos w=3u l=10u ng=1
+XMOA IOUT NM NOA VSS sg13_lv_nmos w=6u l=10u ng=1
+XMOB NOA NM NOB VSS sg13_lv_nmos w=3u l=10u ng=1
+XMOC NOB NM VSS VSS sg13_lv_nmos w=3u l=10u ng=1
 .ends subtractor
