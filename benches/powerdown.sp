@@ -14,8 +14,14 @@ meas tran idd avg i(vdd) from=20u to=40u
 meas tran iref avg i(vref) from=20u to=40u
 let idd_na = -idd * 1e9
 let iref_na = -iref * 1e9
-* Count the reference current whichever way it flows
-let itotal_na = idd_na + abs(iref_na)
-print idd_na iref_na itotal_na
+
+* Add every other pin that a source drives, whichever way its current flows
+let ipins_na = 0
+foreach pin ven vinp0 vinn0 vwp0 vwn0 vinp1 vinn1 vwp1 vwn1 vinp2 vinn2 vwp2 vwn2 vinp3 vinn3 vwp3 vwn3
+  meas tran ipin avg i($pin) from=20u to=40u > /dev/null
+  let ipins_na = ipins_na + abs(ipin) * 1e9
+end
+let itotal_na = idd_na + abs(iref_na) + ipins_na
+print idd_na iref_na ipins_na itotal_na
 .endc
 .end
