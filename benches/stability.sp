@@ -30,7 +30,7 @@ xsyn0 vdds 0 inp inn wp wn pb nb sum synapse
 xsyn1 vdds 0 inp inn wp wn pb nb sum synapse
 xsyn2 vdds 0 inp inn wp wn pb nb sum synapse
 xsyn3 vdds 0 inp inn wp wn pb nb sum synapse
-xota vdd vddt 0 vref sum amplifier nbt tia_ota
+xota vdd vddt 0 vref sum amplifier nbt enbuf tia_ota
 xfeedback vdd 0 sum out enbuf enb tia_feedback
 
 * Estimated wire loads as in the row

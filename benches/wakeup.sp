@@ -17,5 +17,11 @@ let swing = v(out) - v(vref)
 meas tran asleep_v avg swing from=3u to=4.9u
 meas tran awake_v avg swing from=45u to=50u
 print asleep_v awake_v
+
+* Measure the largest excursion of the output from the reference after the edge
+meas tran excursion_high_v max swing from=5u to=50u
+meas tran excursion_low_v min swing from=5u to=50u
+let excursion_v = max(abs(excursion_high_v), abs(excursion_low_v))
+print excursion_high_v excursion_low_v excursion_v
 .endc
 .end

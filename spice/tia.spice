@@ -1,6 +1,6 @@
 * Summing transimpedance amplifier
 
-.subckt tia_ota VDD VDDT VSS INP INN OUT NBT
+.subckt tia_ota VDD VDDT VSS INP INN OUT NBT ENBUF
 * Every n-well goes to VDD, because VDDT collapses in power-down while OUT stays at VREF.
 
 * First stage
@@ -13,6 +13,10 @@ XM4 X D VDDT VDD sg13_lv_pmos w=6u l=4u ng=1 $ matches XM3
 * Output stage
 XM5 OUT X VDDT VDD sg13_lv_pmos w=12u l=0.5u ng=1 $ 16 times XM4's W/L, so it carries XM6's current with X near the level of D; short for gm
 XM6 OUT NBT VSS VSS sg13_lv_nmos w=14u l=2u ng=7 $ seven NBT fingers, 16 uA, still 9 uA at ss, 1.14 V against 7 uA of peak load
+
+* Output stage hold-off
+* Holds X at VDDT while the enable is low, so the output PMOS stays off as VDDT rises ahead of NBT
+XMH X ENBUF VDDT VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * Miller compensation
 * The zero sits well below crossover, so the loop crosses on the output stage with the zero's lead.
@@ -41,6 +45,6 @@ XWFB FB VSS cparasitic c=5f
 .ends tia_feedback
 
 .subckt tia VDD VDDT VSS VREF SUM OUT NBT ENBUF ENB
-XOTA VDD VDDT VSS VREF SUM OUT NBT tia_ota
+XOTA VDD VDDT VSS VREF SUM OUT NBT ENBUF tia_ota
 XFB VDD VSS SUM OUT ENBUF ENB tia_feedback
 .ends tia
