@@ -13,6 +13,10 @@ ABORT_PATTERNS = (
     re.compile(r"doAnalyses"),
     re.compile(r"^Error", re.MULTILINE),
     re.compile(r"cannot open"),
+    re.compile(r"gmin stepping failed", re.IGNORECASE),
+    re.compile(r"source stepping failed", re.IGNORECASE),
+    re.compile(r"Transient op started"),
+    re.compile(r"assumes default parameter\(s\)"),
 )
 DATA_ROWS = re.compile(r"No\. of Data Rows")
 
@@ -40,7 +44,12 @@ def check_span(x, stop, step, start=None):
     The record may end at most one step short of stop, and must begin at
     or before start when start is given.
     """
-    x = np.asarray(x, dtype=float)
+    x = finite_samples("sweep", x)
+    finite_values(stop=stop, step=step)
+    if start is not None:
+        finite_values(start=start)
+    if step < 0:
+        raise ValueError(f"step {step:.6g} is negative")
     if x.size < 2:
         raise RecordError(f"record has {x.size} point(s)")
     if np.any(np.diff(x) < 0):
@@ -62,6 +71,9 @@ def thd_db(time, signal, freq, start, stop, harmonics=10):
     against the fundamental.
     """
     time, signal = _strictly_increasing(time, signal)
+    finite_values(freq=freq, start=start, stop=stop)
+    if harmonics < 2:
+        raise ValueError(f"harmonics {harmonics} must be 2 or more")
     cycles = (stop - start) * freq
     periods = round(cycles)
     if periods < 1 or abs(cycles - periods) > PERIOD_TOLERANCE:
@@ -98,8 +110,9 @@ def integrated_noise(freq, density, fmin=1.0, fmax=20e3):
     (a straight line in log-log) and each segment is integrated exactly,
     so a coarse logarithmic sweep loses no accuracy on white or 1/f noise.
     """
-    freq = np.real(np.asarray(freq)).astype(float)
-    power = np.real(np.asarray(density)).astype(float) ** 2
+    freq = np.real(finite_samples("frequency", freq, complex))
+    power = np.real(finite_samples("noise density", density, complex)) ** 2
+    finite_values(fmin=fmin, fmax=fmax)
     if freq.size < 2 or freq.shape != power.shape:
         raise RecordError("noise record needs two or more matching points")
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
@@ -152,30 +165,43 @@ def settle_time(time, signal, edge_time, final, band, hold):
     """Time from edge_time until the signal stays within final +- band.
 
     The answer is taken at the last exit from the band after the edge, by
-    linear interpolation to the band limit. Returns nan (never raises) when
-    the signal has not stayed within the band for at least `hold` seconds
-    before the record ends, so that a slow output reads as a measured miss.
+    linear interpolation to the band limit. Returns nan when the signal has
+    not stayed within the band for at least `hold` seconds before the record
+    ends, so that a slow output reads as a measured miss. An output that is
+    already within the band at the edge raises RecordError, because an edge
+    that moves nothing would otherwise read as settled at once.
     """
     time, signal = _strictly_increasing(time, signal)
+    finite_values(edge_time=edge_time, final=final, band=band, hold=hold)
     if band <= 0:
         raise ValueError(f"band {band:.6g} must be positive")
+    if hold < 0:
+        raise ValueError(f"hold {hold:.6g} is negative")
     if not time[0] <= edge_time <= time[-1]:
         raise RecordError(f"edge at {edge_time:.6g} lies outside the record "
                           f"({time[0]:.6g} to {time[-1]:.6g})")
 
-    after = np.flatnonzero(time >= edge_time)
-    outside = np.flatnonzero(np.abs(signal[after] - final) > band)
-    if outside.size == 0:
-        entered = edge_time
-    else:
-        last = after[outside[-1]]
-        if last == time.size - 1:
-            return math.nan
+    # refuse an output that the edge did not move out of the band
+    start = float(np.interp(edge_time, time, signal))
+    if abs(start - final) <= band:
+        raise RecordError(f"output is {start:.6g} at the edge, already within "
+                          f"{band:.3g} of its final value {final:.6g}, so "
+                          "there is no step to settle")
 
-        # interpolate to the limit that was crossed last
-        limit = final + band if signal[last] > final else final - band
-        fraction = (limit - signal[last]) / (signal[last + 1] - signal[last])
-        entered = time[last] + fraction * (time[last + 1] - time[last])
+    # keep the edge and the samples after it
+    later = time > edge_time
+    time = np.concatenate(([edge_time], time[later]))
+    signal = np.concatenate(([start], signal[later]))
+
+    # find the last exit from the band
+    last = np.flatnonzero(np.abs(signal - final) > band)[-1]
+    if last == time.size - 1:
+        return math.nan
+
+    # interpolate to the limit that was crossed last
+    limit = final + band if signal[last] > final else final - band
+    fraction = (limit - signal[last]) / (signal[last + 1] - signal[last])
+    entered = time[last] + fraction * (time[last + 1] - time[last])
 
     if time[-1] - entered < hold:
         return math.nan
@@ -185,6 +211,7 @@ def settle_time(time, signal, edge_time, final, band, hold):
 def edge_time(time, signal, threshold, rising=True):
     """First crossing of threshold in the given direction."""
     time, signal = _strictly_increasing(time, signal)
+    finite_values(threshold=threshold)
     below = signal < threshold
     if rising:
         crossings = np.flatnonzero(below[:-1] & ~below[1:])
@@ -202,21 +229,37 @@ def edge_time(time, signal, threshold, rising=True):
 
 def worst_deviation_pct(measured, expected, full_scale):
     """Largest |measured - expected| over the pairs, in % of full_scale."""
-    measured = np.asarray(measured, dtype=float)
+    measured = finite_samples("measured values", measured)
     expected = np.asarray(expected, dtype=float)
     if measured.size == 0 or measured.shape != expected.shape:
         raise ValueError(f"{measured.size} measured values against "
                          f"{expected.size} expected")
+    if not np.all(np.isfinite(expected)):
+        raise ValueError("expected values are not all finite")
+    finite_values(full_scale=full_scale)
     if not full_scale > 0:
         raise ValueError(f"full scale {full_scale:.6g} must be positive")
-    if not np.all(np.isfinite(measured)):
-        raise RecordError("measured values are not all finite")
     return float(np.max(np.abs(measured - expected)) / full_scale * 100)
 
 
+def finite_samples(name, values, kind=float):
+    """Return values as an array, raising RecordError on NaN or inf."""
+    values = np.asarray(values, dtype=kind)
+    if not np.all(np.isfinite(values)):
+        raise RecordError(f"{name} holds non-finite samples")
+    return values
+
+
+def finite_values(**values):
+    """Raise ValueError when a named setting is NaN or inf."""
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is {value}, not a finite number")
+
+
 def _strictly_increasing(time, signal):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
+    time = finite_samples("time", time)
+    signal = finite_samples("signal", signal)
     if time.size < 2 or time.shape != signal.shape:
         raise RecordError("record needs two or more matching points")
     step = np.diff(time)

@@ -98,14 +98,36 @@ def run_thd(args):
 
 def run_noise(args):
     text = read_log(args.log)
-    plot = select(load(args.raw), args.density)
-    freq = scale_of(plot, "frequency")
-    density = plot.vector(args.density).real
+    plots = load(args.raw)
+    spectra = [plot for plot in plots if plot.has(args.density)]
+
+    # let select raise its usual error for a missing vector
+    if not spectra:
+        select(plots, args.density)
+    if args.spectra is not None and len(spectra) != args.spectra:
+        raise RecordError(f"{plots[0].source} holds {len(spectra)} plot(s) "
+                          f"of {args.density}, not {args.spectra}")
     transimpedance = log_figure(text, args.scale)
-    onoise = measure.integrated_noise(freq, density, args.fmin, args.fmax)
     progress(f"{args.scale} is {transimpedance:.6g} ohm")
-    return [("inoise_na", onoise / transimpedance * 1e9),
-            ("onoise_uv", onoise * 1e6)], []
+
+    # integrate every spectrum in file order
+    totals = []
+    for number, plot in enumerate(spectra, 1):
+        freq = scale_of(plot, "frequency")
+        density = plot.vector(args.density).real
+        totals.append(measure.integrated_noise(freq, density, args.fmin,
+                                               args.fmax))
+        progress(f"spectrum {number} of {len(spectra)} integrates to "
+                 f"{totals[-1] * 1e6:.6g} uV")
+
+    # report the worst, then each spectrum when there are several
+    worst = max(totals)
+    figures = [("inoise_na", worst / transimpedance * 1e9),
+               ("onoise_uv", worst * 1e6)]
+    if len(totals) > 1:
+        figures += [(f"inoise_{number}_na", total / transimpedance * 1e9)
+                    for number, total in enumerate(totals, 1)]
+    return figures, []
 
 
 def run_settle(args):
@@ -154,6 +176,8 @@ def run_settle(args):
 
 
 def window_mean(time, values):
+    time = measure.finite_samples("time", time)
+    values = measure.finite_samples("signal", values)
     return float(np.trapezoid(values, time) / (time[-1] - time[0]))
 
 
@@ -199,6 +223,9 @@ def build_parser():
     noise.add_argument("--fmax", type=float, default=20e3)
     noise.add_argument("--scale", default="rt",
                        help="log figure holding the transimpedance in ohm")
+    noise.add_argument("--spectra", type=int,
+                       help="number of plots of the density that the file "
+                            "must hold, else any number")
     noise.set_defaults(handler=run_noise)
 
     settle = kinds.add_parser("settle", help="settling after the enable edge")

@@ -9,6 +9,16 @@ from mimquad.post import log_figure, window_mean
 
 SETTLE_US = 5 * math.log(100)
 RC_NOISE_UV = 3.31463
+BOLTZMANN = 1.380649e-23
+ROOM = 300.15
+RT = 1e5
+
+# flicker spectra of make_cases.py, density squared = FLICKER / f + WHITE
+FLICKER = 1e-12
+WHITE = 1e-18
+
+SETTLE = ["settle", "--stop", "150e-6"]
+THD = ["thd", "--freq", "1e3", "--start", "1e-3", "--stop", "5e-3"]
 
 
 def assert_failed(run, reason):
@@ -35,6 +45,82 @@ def test_noise(cases, post):
     assert run.figures["onoise_uv"] == pytest.approx(RC_NOISE_UV, rel=2e-3)
     assert run.figures["inoise_na"] == pytest.approx(RC_NOISE_UV / 100,
                                                      rel=2e-3)
+    assert set(run.figures) == {"inoise_na", "onoise_uv"}
+
+
+def flicker_uv(low, high, scale=1.0):
+    return scale * 1e6 * math.sqrt(FLICKER * math.log(high / low)
+                                   + WHITE * (high - low))
+
+
+@pytest.mark.parametrize("low, high", [(1, 20e3), (10, 10e3)])
+def test_noise_flicker_dominated(cases, post, run_folder, low, high):
+    folder = run_folder(cases / "noise" / "run.log",
+                        cases / "flicker" / "single.raw", "noise.raw")
+    run = post(folder, "noise", "--raw", "noise.raw",
+               "--density", "onoise_spectrum", "--fmin", str(low),
+               "--fmax", str(high), "--scale", "rt")
+    assert run.returncode == 0, run.stdout
+    expected = flicker_uv(low, high)
+    assert run.figures["onoise_uv"] == pytest.approx(expected, rel=1e-4)
+    assert run.figures["inoise_na"] == pytest.approx(expected / RT * 1e3,
+                                                     rel=1e-4)
+    assert set(run.figures) == {"inoise_na", "onoise_uv"}
+
+
+@pytest.mark.parametrize("raw, scales", [("falling.raw", [2.0, 1.5, 1.0]),
+                                         ("rising.raw", [1.0, 1.5, 2.0])])
+def test_noise_worst_of_several_spectra(cases, post, run_folder, raw,
+                                        scales):
+    folder = run_folder(cases / "noise" / "run.log",
+                        cases / "flicker" / raw, "noise.raw")
+    run = post(folder, "noise", "--raw", "noise.raw",
+               "--density", "onoise_spectrum", "--fmin", "1",
+               "--fmax", "20e3", "--scale", "rt")
+    assert run.returncode == 0, run.stdout
+
+    # report the largest first, then every spectrum in file order
+    single = flicker_uv(1, 20e3)
+    assert run.figures["onoise_uv"] == pytest.approx(2 * single, rel=1e-4)
+    assert run.figures["inoise_na"] == pytest.approx(2 * single / RT * 1e3,
+                                                     rel=1e-4)
+    for number, scale in enumerate(scales, 1):
+        assert run.figures[f"inoise_{number}_na"] == pytest.approx(
+            scale * single / RT * 1e3, rel=1e-4)
+    assert len(run.figures) == 5
+
+
+def rc_noise_uv(resistance, capacitance=318.31e-12, low=1, high=20e3):
+    tau = resistance * capacitance
+    power = (4 * BOLTZMANN * ROOM * resistance / (2 * math.pi * tau)
+             * (math.atan(2 * math.pi * high * tau)
+                - math.atan(2 * math.pi * low * tau)))
+    return math.sqrt(power) * 1e6
+
+
+def test_noise_three_simulated_spectra(cases, post):
+    run = post(cases / "noise_three", "noise", "--raw", "noise.raw",
+               "--density", "onoise_spectrum", "--fmin", "1",
+               "--fmax", "20e3", "--scale", "rt", "--spectra", "3")
+    assert run.returncode == 0, run.stdout
+
+    # the 400 kOhm run in the middle of the file is the largest
+    values = [rc_noise_uv(resistance) for resistance in (100e3, 400e3, 25e3)]
+    assert run.figures["onoise_uv"] == pytest.approx(values[1], rel=2e-3)
+    assert run.figures["inoise_na"] == pytest.approx(values[1] / RT * 1e3,
+                                                     rel=2e-3)
+    for number, value in enumerate(values, 1):
+        assert run.figures[f"inoise_{number}_na"] == pytest.approx(
+            value / RT * 1e3, rel=2e-3)
+
+
+@pytest.mark.parametrize("raw, count", [("single.raw", 3),
+                                        ("rising.raw", 1)])
+def test_noise_wrong_spectrum_count(cases, post, run_folder, raw, count):
+    folder = run_folder(cases / "noise" / "run.log",
+                        cases / "flicker" / raw, "noise.raw")
+    run = post(folder, "noise", "--spectra", str(count))
+    assert_failed(run, f"not {count}")
 
 
 @pytest.mark.parametrize("raw", ["wakeup.raw", "wakeup_ascii.raw"])
@@ -60,6 +146,28 @@ def test_settle_not_held(cases, post):
     assert math.isnan(run.figures["settle_us"])
     assert any("did not settle" in line for line in run.lines)
     assert run.errors == []
+
+
+@pytest.mark.parametrize("extra, expected", [([], -29.2082),
+                                             (["--harmonics", "4"], -33.9794),
+                                             (["--harmonics", "5"], -30.9691)])
+def test_thd_high_harmonics(cases, post, extra, expected):
+    run = post(cases / "harmonics_high", *THD, *extra)
+    assert run.returncode == 0, run.stdout
+    assert run.figures["thd_db"] == pytest.approx(expected, abs=0.01)
+
+
+def test_settle_last_of_two_plots(cases, post, run_folder):
+    folder = run_folder(cases / "wakeup" / "run.log",
+                        cases / "damaged" / "aborted_first.raw",
+                        "wakeup.raw")
+    run = post(folder, *SETTLE)
+    assert run.returncode == 0, run.stdout
+    assert run.figures["settle_us"] == pytest.approx(SETTLE_US, rel=2e-3)
+
+    folder = run_folder(cases / "wakeup" / "run.log",
+                        cases / "damaged" / "aborted_last.raw", "wakeup.raw")
+    assert_failed(post(folder, *SETTLE), "short of the stop value")
 
 
 def test_fullscale(cases, post):
@@ -98,12 +206,29 @@ def test_progress_on_stderr(cases, post):
     ("short.raw", "short of the stop value"),
     ("garbled.raw", "bad variable or point count"),
     ("trailing.raw", "unexpected bytes"),
+    ("one_short.raw", "truncated"),
+    ("one_short_ascii.raw", "truncated"),
+    ("flat_settle.raw", "no step to settle"),
 ])
 def test_settle_damaged_raw(cases, post, run_folder, raw, reason):
     folder = run_folder(cases / "wakeup" / "run.log",
                         cases / "damaged" / raw, "wakeup.raw")
     run = post(folder, "settle", "--stop", "150e-6")
     assert_failed(run, reason)
+
+
+@pytest.mark.parametrize("source, raw, name, arguments", [
+    ("wakeup", "nan_settle.raw", "wakeup.raw", SETTLE),
+    ("wakeup", "nan_settle_ascii.raw", "wakeup.raw", SETTLE),
+    ("harmonics", "nan_thd.raw", "thd.raw", THD),
+    ("noise", "nan_noise.raw", "noise.raw", ["noise"]),
+])
+def test_non_finite_record(cases, post, run_folder, source, raw, name,
+                           arguments):
+    folder = run_folder(cases / source / "run.log",
+                        cases / "damaged" / raw, name)
+    run = post(folder, *arguments)
+    assert_failed(run, "non-finite")
 
 
 def test_thd_truncated_raw(cases, post, run_folder):
@@ -181,6 +306,13 @@ def test_bad_option(cases, post):
 
 def test_window_mean_weights_time():
     assert window_mean([0.0, 1.0, 3.0], [0.0, 1.0, 3.0]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("time, values", [([0.0, 1.0, math.nan], [1, 2, 3]),
+                                          ([0.0, 1.0, 3.0], [1, math.inf, 3])])
+def test_window_mean_refuses_non_finite(time, values):
+    with pytest.raises(RecordError, match="non-finite"):
+        window_mean(time, values)
 
 
 # transimpedance from the log

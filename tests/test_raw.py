@@ -73,6 +73,8 @@ def test_one_point_plots_in_order(cases):
     ("truncated_ascii.raw", "truncated"),
     ("garbled.raw", "bad variable or point count"),
     ("trailing.raw", "unexpected bytes"),
+    ("one_short.raw", "truncated"),
+    ("one_short_ascii.raw", "truncated"),
 ])
 def test_damaged_file_refused(cases, name, message):
     with pytest.raises(RecordError, match=message):
@@ -85,6 +87,44 @@ def test_truncation_reports_points(cases):
         with pytest.raises(RecordError,
                            match=rf"truncated, \d+ of {points} points"):
             read_raw(cases / "damaged" / name)
+
+
+@pytest.mark.parametrize("name", ["one_short.raw", "one_short_ascii.raw"])
+def test_one_point_short_refused(cases, name):
+    points = read_raw(cases / "wakeup" / "wakeup.raw")[0].points
+    with pytest.raises(RecordError,
+                       match=rf"truncated, {points - 1} of {points} points"):
+        read_raw(cases / "damaged" / name)
+
+
+@pytest.mark.parametrize("name", ["nan_settle.raw", "nan_settle_ascii.raw"])
+def test_non_finite_vector_refused(cases, name):
+    plot = read_raw(cases / "damaged" / name)[0]
+    assert np.count_nonzero(np.isnan(plot.data["v(out)"])) == 20
+    assert np.all(np.isnan(plot.data["v(out)"][-20:]))
+    assert np.all(np.isfinite(plot.vector("v(en)")))
+    with pytest.raises(RecordError, match="non-finite"):
+        plot.vector("v(out)")
+
+
+def test_select_takes_last_plot(cases):
+    for name, aborted in (("aborted_first.raw", 0), ("aborted_last.raw", 1)):
+        plots = read_raw(cases / "damaged" / name)
+        assert [plot.plotname for plot in plots] == ["Transient Analysis"] * 2
+        assert select(plots, "v(out)", "v(en)") is plots[-1]
+        assert plots[aborted].vector("time")[-1] < 2e-6
+        assert plots[1 - aborted].vector("time")[-1] == pytest.approx(150e-6)
+
+
+def test_repeated_noise_plots(cases):
+    plots = read_raw(cases / "noise_three" / "noise.raw")
+    assert [plot.plotname for plot in plots] == [
+        "Noise Spectral Density Curves", "Integrated Noise"] * 3
+    spectra = [plot.vector("onoise_spectrum") for plot in plots[0::2]]
+    assert all(spectrum.size == 101 for spectrum in spectra)
+
+    # the 400 kOhm run has the most noise at 1 Hz, the 25 kOhm run the least
+    assert spectra[1][0] > spectra[0][0] > spectra[2][0]
 
 
 def test_unparseable_header(tmp_path):
