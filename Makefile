@@ -1,20 +1,23 @@
 # mimquad
 
 PYTHON := build/venv/bin/python
+# The machine's kit, unless the environment names another
+export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ROWS := op fullscale mac thd bandwidth noise offset power powerdown wakeup stability
+ROWS := op fullscale mac thd bandwidth noise offset offset_nominal power powerdown wakeup stability
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold_high,ff_hot_wcs
 # signoff sim names its folder after the benches, cut to 80 characters
 TYPICAL := build/signoff/mimquad.sim.$(shell echo $(ROWS) | tr ' ' '+' | cut -c1-80)
 
-.PHONY: all test venv pytest signoff pending crossings offset300 clean
+.PHONY: all test venv layout pytest signoff pending schematic crossings offset300 plot clean
 
 # Run every bench at the typical corner and print the results table
-all: venv
+all: venv layout
 	signoff sim signoff/mimquad.toml $(ROWS) --corner tt
 	@cat $(TYPICAL)/spec/table.md
 
-# Run what CI runs
-test: venv signoff pytest pending
+# Run what CI runs; signoff builds nothing, so the layout is drawn first
+test: venv layout signoff pytest pending
 
 venv: build/venv/.done
 
@@ -36,14 +39,32 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# Run every row bench on the array's schematic at the CI corners, outside CI
+schematic: venv
+	signoff sim signoff/mimquad.toml $(ROWS) --corner $(CORNERS) --schematic
+
 # Run the short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
-crossings: venv
+crossings: venv layout
 	signoff sim benches/crossings.toml op mac wakeup stability --corner $(CROSSINGS)
 
 # Draw 300 mismatch samples of the offset row, outside CI
-offset300: venv
+offset300: venv layout
 	signoff sim signoff/mimquad.toml offset --corner tt --samples 300
+
+# Draw the synapse array; a failed Magic run leaves no GDS behind
+layout: build/layout/synapse_array.gds
+
+build/layout/synapse_array.gds: layout/synapse_array.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc $< < /dev/null > build/layout/magic.log 2>&1
+	@grep '^synapse_array:' build/layout/magic.log || true
+	@test -s $@ || (tail -20 build/layout/magic.log; echo "Magic wrote no $@"; exit 1)
+
+# Draw the picture of the array for the documents
+plot: venv layout
+	$(PYTHON) layout/plot.py build/layout/synapse_array.gds doc/synapse_array.png
 
 clean:
 	rm -rf build
