@@ -3,6 +3,9 @@
 .include $ROOT/spice/mimquad.spice
 .include $ROOT/benches/row.inc
 
+* Row with the drawn array
+xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad
+
 * AC on x0 with the weight at +100 mV
 .param xac=1 w0=0.1
 

@@ -1,31 +1,29 @@
 * Full scale of one synapse at the four quadrant corners
 
-.include $ROOT/spice/mimquad.spice
-.include $ROOT/benches/row.inc
+.include $ROOT/spice/synapse_array.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/tia.spice
+.include $ROOT/benches/single.inc
 
 .control
-* Product current of synapse 0 is what its subtractor draws from SUM
+* Read synapse 0's current from SUM as (OUT - SUM) / RT, since only synapse 0 feeds SUM
 let i_out = vector(4)
+let quadrant = 0
 
 * Run the quadrants (+,+) (+,-) (-,+) (-,-)
-alterparam x0=0.1
-alterparam w0=0.1
-reset
-op
-let i_out[0] = @n.xrow.xsyn0.xsub.xmoa.nsg13_lv_nmos[ids] - @n.xrow.xsyn0.xsub.xmpo.nsg13_lv_pmos[ids]
-alterparam w0=-0.1
-reset
-op
-let i_out[1] = @n.xrow.xsyn0.xsub.xmoa.nsg13_lv_nmos[ids] - @n.xrow.xsyn0.xsub.xmpo.nsg13_lv_pmos[ids]
-alterparam x0=-0.1
-alterparam w0=0.1
-reset
-op
-let i_out[2] = @n.xrow.xsyn0.xsub.xmoa.nsg13_lv_nmos[ids] - @n.xrow.xsyn0.xsub.xmpo.nsg13_lv_pmos[ids]
-alterparam w0=-0.1
-reset
-op
-let i_out[3] = @n.xrow.xsyn0.xsub.xmoa.nsg13_lv_nmos[ids] - @n.xrow.xsyn0.xsub.xmpo.nsg13_lv_pmos[ids]
+foreach input 0.1 0.1 -0.1 -0.1
+  if quadrant = 0 or quadrant = 2
+    set weight = 0.1
+  else
+    set weight = -0.1
+  end
+  alterparam x0=$input
+  alterparam w0=$weight
+  reset
+  op
+  let i_out[quadrant] = (v(out) - v(sum)) / @n.xtia.xfb.xrt.nr1[r_dc]
+  let quadrant = quadrant + 1
+end
 print i_out
 write fullscale.raw i_out
 .endc

@@ -3,6 +3,9 @@
 .include $ROOT/spice/mimquad.spice
 .include $ROOT/benches/row.inc
 
+* Row with the drawn array
+xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad
+
 .control
 * Drive every synapse to +100 mV by +100 mV
 alterparam x0=0.1

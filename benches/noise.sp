@@ -1,6 +1,6 @@
 * Output noise current of one synapse
 
-.include $ROOT/spice/synapse.spice
+.include $ROOT/spice/synapse_array.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/single.inc

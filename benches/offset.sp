@@ -1,6 +1,6 @@
 * Offset current of one synapse into the summing node
 
-.include $ROOT/spice/synapse.spice
+.include $ROOT/spice/synapse_array.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/tia.spice
 .include $ROOT/benches/single.inc

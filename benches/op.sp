@@ -1,7 +1,19 @@
 * Operating point of the row
 
-.include $ROOT/spice/mimquad.spice
+.include $ROOT/spice/synapse.spice
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/tia.spice
 .include $ROOT/benches/row.inc
+
+* Row built from the schematic synapse, because device currents and inner nodes
+* of the drawn array cannot be probed in its extraction
+xbias vdd 0 en vdds vddt pb nb nbt enbuf enb bias
+xsyn0 vdds 0 inp0 inn0 wp0 wn0 pb nb sum synapse
+xsyn1 vdds 0 inp1 inn1 wp1 wn1 pb nb sum synapse
+xsyn2 vdds 0 inp2 inn2 wp2 wn2 pb nb sum synapse
+xsyn3 vdds 0 inp3 inn3 wp3 wn3 pb nb sum synapse
+xtia vdd vddt 0 vref sum out nbt enbuf enb tia
+.include $ROOT/benches/wires.inc
 
 .control
 let quad_margin = vector(5)
@@ -40,7 +52,7 @@ foreach xin 0 0.1 0.1 -0.1 -0.1
   echo "point $&point: x = $xin V, w = $win V"
 
   * Print the row-level nodes
-  print v(xrow.vdds) v(xrow.vddt) v(xrow.pb) v(xrow.nb) v(xrow.nbt) v(xrow.sum) v(out) v(vref)
+  print v(vdds) v(vddt) v(pb) v(nb) v(nbt) v(sum) v(out) v(vref)
 
   let margin = 1
   let odmin = 1
@@ -48,18 +60,18 @@ foreach xin 0 0.1 0.1 -0.1 -0.1
   let fmin = 1
   foreach k 0 1 2 3
     * Print the synapse nodes
-    print v(xrow.xsyn{$k}.gp) v(xrow.xsyn{$k}.gn) v(xrow.xsyn{$k}.sp) v(xrow.xsyn{$k}.sn) v(xrow.xsyn{$k}.op) v(xrow.xsyn{$k}.on)
+    print v(xsyn{$k}.gp) v(xsyn{$k}.gn) v(xsyn{$k}.sp) v(xsyn{$k}.sn) v(xsyn{$k}.op) v(xsyn{$k}.on)
     * Print the follower, level-shifter and sink currents
-    print @n.xrow.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids] @n.xrow.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids]
-    print @n.xrow.xsyn{$k}.xshift.xmfp.nsg13_lv_pmos[ids] @n.xrow.xsyn{$k}.xshift.xmfn.nsg13_lv_pmos[ids]
-    print @n.xrow.xsyn{$k}.xfollow.xmsp.nsg13_lv_nmos[ids] @n.xrow.xsyn{$k}.xfollow.xmsn.nsg13_lv_nmos[ids]
-    let fmin = min(fmin, @n.xrow.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids])
-    let fmin = min(fmin, @n.xrow.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids])
+    print @n.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids] @n.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids]
+    print @n.xsyn{$k}.xshift.xmfp.nsg13_lv_pmos[ids] @n.xsyn{$k}.xshift.xmfn.nsg13_lv_pmos[ids]
+    print @n.xsyn{$k}.xfollow.xmsp.nsg13_lv_nmos[ids] @n.xsyn{$k}.xfollow.xmsn.nsg13_lv_nmos[ids]
+    let fmin = min(fmin, @n.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids])
+    let fmin = min(fmin, @n.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids])
     foreach m 1 2 3 4
       * Print each quad device: current, overdrive, margin of VDS over its saturation voltage
-      let ids_q = @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[ids]
-      let vgt_q = @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vgt]
-      let sat_q = @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vds] - @n.xrow.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vdss]
+      let ids_q = @n.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[ids]
+      let vgt_q = @n.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vgt]
+      let sat_q = @n.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vds] - @n.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[vdss]
       echo "synapse $k quad M$m: ids $&ids_q A, overdrive $&vgt_q V, VDS margin $&sat_q V"
       let margin = min(margin, sat_q)
       let odmin = min(odmin, vgt_q)

@@ -3,6 +3,9 @@
 .include $ROOT/spice/mimquad.spice
 .include $ROOT/benches/row.inc
 
+* Row with the drawn array
+xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad
+
 * Enable low throughout, inputs and weights at full scale, reference applied
 .param enstart=0 tenable=1
 .param x0=0.1 x1=0.1 x2=0.1 x3=0.1 w0=0.1 w1=0.1 w2=0.1 w3=0.1

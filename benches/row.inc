@@ -1,4 +1,4 @@
-* Row fixture
+* Row fixture: sources and load
 
 * Synapse inputs x and weights w, differential, in volts
 .param x0=0 x1=0 x2=0 x3=0 w0=0 w1=0 w2=0 w3=0
@@ -51,5 +51,3 @@ rwn3 wn3_s wn3 1k
 * Next stage: 2 pF to ground and 100 kOhm to the reference
 cload out 0 2p
 rload out vref 100k
-
-xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad

@@ -1,6 +1,6 @@
 * Loop gain of the transimpedance stage with four synapses on SUM
 
-.include $ROOT/spice/synapse.spice
+.include $ROOT/spice/synapse_array.spice
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/tia.spice
 
@@ -26,10 +26,8 @@ rwn wn_s wn 1k
 
 * The row as in mimquad, with the loop opened at the amplifier's output
 xbias vdd 0 en vdds vddt pb nb nbt enbuf enb bias
-xsyn0 vdds 0 inp inn wp wn pb nb sum synapse
-xsyn1 vdds 0 inp inn wp wn pb nb sum synapse
-xsyn2 vdds 0 inp inn wp wn pb nb sum synapse
-xsyn3 vdds 0 inp inn wp wn pb nb sum synapse
+xarray vdds 0 pb nb inp inn wp wn sum inp inn wp wn sum
++ inp inn wp wn sum inp inn wp wn sum synapse_array
 xota vdd vddt 0 vref sum amplifier nbt enbuf tia_ota
 xfeedback vdd 0 sum out enbuf enb tia_feedback
 

@@ -3,13 +3,18 @@
 .include $ROOT/spice/mimquad.spice
 .include $ROOT/benches/row.inc
 
+* Row with the drawn array
+xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad
+
 * Enable rises at 5 us, every synapse at +100 mV by +100 mV
 .param enstart=0 tenable=5u
 .param x0=0.1 x1=0.1 x2=0.1 x3=0.1 w0=0.1 w1=0.1 w2=0.1 w3=0.1
 
 .control
 * Run 20 us past the limit and 20 us more to show that the output holds
-tran 10n 50u 0 50n
+* The run starts from every node at 0 V, as after power-up with the enable low, because
+* ngspice finds no operating point for the extracted array's leakage balance at ss, 0 C.
+tran 10n 50u 0 50n uic
 write wakeup.raw v(out) v(vref) v(en)
 
 * Show the output at rest in power-down and awake at full scale

@@ -1,8 +1,6 @@
 * Estimated wire loads of the row, for benches that compose it from its blocks
+* VDDS, PB and NB are drawn through the array, which carries their loads.
 
-xcvdds vdds 0 cparasitic c=20f
-xcpb pb 0 cparasitic c=20f
-xcnb nb 0 cparasitic c=20f
 xcsum sum 0 cparasitic c=20f
 xcnbt nbt 0 cparasitic c=10f
 xcvddt vddt 0 cparasitic c=10f
