@@ -5,7 +5,6 @@ PYTHON := build/venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ROWS := op fullscale mac thd bandwidth noise offset offset_nominal power powerdown wakeup stability
-CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold_high,ff_hot_wcs
 # signoff sim names its folder after the benches, cut to 80 characters
 TYPICAL := build/signoff/mimquad.sim.$(shell echo $(ROWS) | tr ' ' '+' | cut -c1-80)
 
@@ -39,9 +38,9 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# Run every row bench on the array's schematic at the CI corners, outside CI
+# Run every row bench on the array's schematic at each row's corners, outside CI
 schematic: venv
-	signoff sim signoff/mimquad.toml $(ROWS) --corner $(CORNERS) --schematic
+	signoff sim signoff/mimquad.toml $(ROWS) --schematic
 
 # Run the short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
