@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while the circuit and its benches were built, with
-its cause and the fix. Figures are from the schematic. A figure with no run
-named came from ``signoff sim signoff/mimquad.toml BENCH --corner CORNER`` on
-the block or row bench that the entry names.
+Each entry is a failure met while the circuit, its layout and its benches were
+built, with its cause and the fix. Figures before the layout section are from
+the schematic, and figures after it say whether they are extracted. A figure
+with no run named came from ``signoff sim signoff/mimquad.toml BENCH --corner
+CORNER`` on the block or row bench that the entry names.
 
 Synapse
 -------
@@ -16,6 +17,26 @@ Full scale 24 % high with the planned quad
    came to 125 uA/V^2. The quad was narrowed to 5.4 um (W/L 0.54), which gives
    +1.04 uA and -0.98 uA on the same bench. The quad then carries 1.7 uA a
    device, the followers 8.8 uA and OP and ON sit near 0.72 V.
+
+Systematic offset of +17 to +50 nA
+   With no mismatch the offset bench read +32 nA at tt, +17 nA at ss_cold,
+   +22 nA at ss_hot, +46 nA at ff_hot and +51 nA at ff_cold_high. A run that
+   printed each mirror's error showed that NM, the NMOS mirror's diode, sat
+   85 mV (tt) to 160 mV (ff_hot) below IOUT. The ON copy then saw a larger
+   VSD than the OP copy, and the NMOS output a larger VDS than its diode,
+   and both errors pull from SUM. The NMOS mirror alone gave 24 nA of the
+   32 nA at tt, because in a stack of two equal devices the bottom one sits
+   in triode and follows its drain. A longer PMOS mirror (L = 9 um) was
+   tried and changed the offset by 3 nA only. A narrower NMOS mirror
+   (3 um, then 2 um) moved NM to IOUT at one corner and left a spread of
+   -27 to +26 nA. The mirror is now a 6 um / 10 um device over two
+   3 um / 10 um devices in series on each side. The narrow pair puts NM
+   within 60 mV of IOUT at every corner, and the wide top device holds the
+   pair's drains together. The offset bench without mismatch reads -9.2 to
+   +7.3 nA over the six CI corners on the synapse bench fixture, and the
+   30-sample sigma fell from 30.9 to 27.2 nA. OP and ON do not move, so the
+   quad drain margin stays at 99 mV (ss_cold) and 81 mV (fs_cold, ``make
+   crossings``).
 
 Bias
 ----
@@ -97,6 +118,30 @@ Loop read across SUM
    the amplifier's output, which every loop passes, and reads the margin
    from 0 degrees. The block bench tia_loop now opens the loop there too.
 
+Output stage on at wake-up
+   In the first 50 ns after the enable edge OUT rose to VREF + 0.47 V at
+   tt and VREF + 0.53 V at ff_hot (wakeup, with the new excursion figure).
+   With the enable low the first stage's output X rests near 0.16 V. VDDT
+   comes up with ENB, 40 ns before NBT biases the tail, so the output PMOS
+   was fully on and OUT followed VDDT. A PMOS of 0.5 um / 0.13 um on ENBUF
+   now holds X at VDDT until the enable is high, so the output stage stays
+   off until the first stage takes over. The largest excursion fell to
+   0.28 V at tt and 0.22 to 0.40 V over the six CI corners. Phase margin,
+   settling and power-down current moved by less than 1 %.
+
+Undershoot while NM charges
+   What is left of the excursion is a dip below VREF about 0.5 us after the
+   edge (VREF - 0.28 V at tt, VREF - 0.40 V at ff_cold_high). NM starts
+   from 0 V, and the ON copy charges the NMOS mirror's gates (about 2 pF) at
+   its bias current for 0.3 to 0.4 us. Until NM reaches its level the OP
+   copies push their current into SUM with no pull to balance it, and the
+   output sink cannot absorb 14 uA. The larger NMOS mirror of the offset
+   repair deepened the dip by 40 to 100 mV. A shorter top device
+   (1.2 um / 2 um) lowered it by 50 mV only and moved the nominal offset
+   to -26 nA at ss_cold, so it was not taken. The dip is left as it is,
+   printed as excursion_low_v by the wakeup bench, and the datasheet shows
+   the waveform.
+
 Row
 ---
 
@@ -119,8 +164,68 @@ Largest full-scale swing
    53 kOhm, which gives 0.269 V there and 0.118 V at the smallest crossing
    (ss, 85 C, 1.14 V with the fast passives).
 
+Layout
+------
+
+Label patches too close to the contacts
+   The first DRC run of the array failed M1.b on the INP and INN label
+   patches. A 0.3 um Metal1 pad on a gate contact row lies 0.14 um from the
+   diffusion contact column. Vias and label patches now sit between the
+   contact columns.
+
+Generator vias against the straps
+   The device generator puts a Metal2 strip on every contact row by
+   default, which ran into the Metal2 straps. The script turns the
+   generator's vias off and stacks its own vias where a terminal leaves the
+   device.
+
+Device origin off the gate centre
+   ``magic::gencell`` places a device by its bounding box, and the cell's
+   origin lies 0.095 um off the gate centre on the side of the gate
+   contacts. The script generates each device cell once and places copies
+   by the gate centre with that offset.
+
+Magic's silent failures
+   ``load synapse`` read a stray ``synapse.mag`` from the working folder,
+   and Magic exits 0 after a Tcl error without writing a GDS. The script
+   creates its cells with ``cellname create``, and ``make layout`` deletes
+   the GDS first and fails when no new one is written.
+
+What extraction cost
+   Against the array's schematic (``make schematic``), the extracted array
+   in ``signoff run`` loses 0.4 to 0.5 dB of THD, 3 to 5 % of bandwidth
+   (686 against 709 kHz at ss_hot) and 1 to 2 degrees of phase margin,
+   and settles 2 to 5 % slower. The noise reads 5 % lower on the extraction
+   and the offset sigma 24.2 against 26.2 nA (30 samples at tt); 300
+   samples give 30.3 nA (``make offset300``, extracted). The nominal offset
+   moved from 9.6 to 11.8 nA at ff_hot.
+
+Crossings after drawing
+   ``make crossings`` on the extracted array, op on the schematic synapse,
+   met every row at the eight crossings. The smallest full-scale swing is
+   0.121 V (ss, 85 C, 1.14 V, fast passives), the least drain margin
+   80.7 mV and the least overdrive 0.094 V (fs, 0 C, 1.14 V and ff, 85 C,
+   1.14 V), the least phase margin 86 degrees and the longest wake-up
+   1.60 us. The largest wake-up excursion is 0.41 V at ff, 0 C, 1.26 V.
+   The offset bench without mismatch, run at the crossings with ``signoff
+   sim benches/crossings.toml offset_nominal``, reads 3.8 to 13.6 nA, the
+   largest at ff, 85 C, 1.14 V.
+
 Benches
 -------
+
+Power-down operating point at ss, 0 C
+   On the extracted array the wakeup bench at ss_cold found no operating
+   point with the enable low. Dynamic gmin, true gmin and source stepping
+   all failed, and ngspice fell back to a transient operating point, which
+   the post script's log screen refuses. VDDS and VDDT float in power-down
+   and settle on sub-pA leakage there. The schematic array converges. An
+   rshunt of 1 TOhm on every node converged and 10 TOhm did not, and a
+   nodeset on VDDS and VDDT did not help. The transient now starts from
+   every node at 0 V (``uic``), the state after power-up with the enable
+   low. At the five corners where both starts run, the settling time and
+   the largest excursion agree within 3 % (``signoff run`` against
+   ``signoff sim`` of the wakeup bench, extracted).
 
 Bench mechanics
    ngspice's control language reads ``$k.name`` as one variable, so the

@@ -6,12 +6,20 @@ normal operation, at the limits of the ranges and at mode changes, and against
 its own budgets. A second reading of the architecture against the
 specification added two cases (S1 and S2). The findings R1 to R11 were worked
 through by hand from the kit's device data, and S1 and S2 by reading alone;
-S1 was then shown in simulation. Each has been fixed in the architecture or
-the circuit, or is bound to a part that is not built yet. The table names the
-run or test that covers each one. Runs named ``signoff run`` are the CI run of
-``signoff/mimquad.toml`` on the schematic at the corners tt, ss_cold, ss_hot
-and ff_hot. Runs named ``make crossings`` use ``benches/crossings.toml``
-outside CI.
+S1 was then shown in simulation. The first cut was then read and simulated at
+its corners (L1 and L2), the plan of the drawn array and its sign-off was read
+against the specification, the circuit and the sign-off tool's manual (L3 to
+L9, by reading alone), and the benches and the measurement code were audited
+with short runs and with bugs planted in a copy of the code (L10 to L18).
+
+Each finding has been fixed in the architecture, the circuit, the benches or
+the measurement code, or is bound to a part that is not built yet. The table
+names the run or test that covers each one. Runs named ``signoff run`` are the
+CI runs of ``signoff/mimquad.toml`` (the drawn array extracted, the bias and
+the TIA on the schematic) at the corners tt, ss_cold, ss_hot, ff_hot,
+ff_cold_high and ff_hot_wcs, and of ``signoff/synapse_array.toml`` at tt,
+ss_cold, ss_hot and ff_hot. Runs named ``make crossings`` use
+``benches/crossings.toml`` outside CI. Tests named pytest are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +140,166 @@ outside CI.
        judged on the schematic, and a drawn core of one synapse leaves
        faults between abutted synapses unchecked.
      - serious
-     - The four-synapse array will be the top cell of the analog
-       configuration, with the thd, bandwidth, offset and model rows run
-       on its extracted netlist beside the schematic bias and TIA.
-     - None yet. The layout is not drawn (pending item layout-array).
+     - The four-synapse array is the top cell of the analog configuration,
+       and the one drawn cell of the row's configuration, so every row that
+       runs a synapse simulates its extraction beside the schematic bias
+       and TIA.
+     - drc, lvs, pex and the array_match row in ``signoff run`` of
+       ``signoff/synapse_array.toml``; every row of ``signoff/mimquad.toml``
+       but op on the extracted array. The model row is not built yet.
+   * - L1
+     - With no mismatch the synapse drew +17 to +46 nA at zero input, as
+       much as the random sigma, because each mirror output and its diode
+       sat at different drain voltages.
+     - serious
+     - The NMOS mirror is a wide top device over a narrow series pair,
+       which sets NM near IOUT at every corner, so both PMOS copies see
+       the same drain voltage. A row holds the nominal offset within +-20
+       nA, a stretch row within +-10 nA.
+     - offset_nominal row at every corner in ``signoff run`` (-3.3 to
+       +11.8 nA, extracted); the stretch row is printed and missed at
+       ff_hot and ff_hot_wcs.
+   * - L2
+     - OUT rose to VREF + 0.47 V (tt) and VREF + 0.53 V (ff_hot) in the
+       first 50 ns after the enable edge, then fell below VREF before it
+       settled.
+     - minor
+     - The output PMOS was on as VDDT rose, because the first-stage
+       output rested low. A PMOS on ENBUF holds it at VDDT in power-down.
+       The dip that remains comes from the NMOS mirror's gate charging
+       and is written in the design notes.
+     - excursion_high_v, excursion_low_v and excursion_v of the wakeup
+       bench at every corner in ``signoff run`` (largest 0.18 to 0.41 V,
+       extracted).
+   * - L3
+     - A patch to a drawn block's schematic never reaches the extracted
+       netlist, so a circuit fault in the array would not be caught.
+     - serious
+     - The quad-gate fault exchanges the gates in ``spice/core.spice``
+       and in the layout script alike, with ``build = "make layout"``, so
+       LVS still matches and the extraction carries it.
+     - faults check of ``signoff run`` of ``signoff/mimquad.toml``
+       (quad_gates_exchanged caught by the fullscale row at 483 %).
+   * - L4
+     - No make target drew the layout, so a clean clone had no GDS, and a
+       layout fault would run on the old GDS.
+     - serious
+     - ``make test`` runs ``make layout`` before any ``signoff run``, and
+       each fault that changes the layout names ``build = "make
+       layout"``.
+     - ``.ci/run`` on a clean clone; the fault metal2_space_beside_strap.
+   * - L5
+     - The rules script could not run as a plain script in kind analog,
+       and KLayout's module was missing from the venv.
+     - serious
+     - The script is a command bench with ``cell = "synapse_array"`` and
+       ``no_corners``, reads ``$SIGNOFF_NETLIST`` to compare ports with
+       labels, and the venv installs the ``klayout`` package.
+     - rules rows of ``signoff/synapse_array.toml`` (every count 0); the
+       fault metal2_space_beside_strap, caught by rules_metal2_wide.
+   * - L6
+     - Lowering OP to VREF to balance the OP mirror takes the quad drains
+       out of saturation at ss_cold (-21 mV) and fs_cold (-39 mV).
+     - serious
+     - OP is left where it was. The repair of L1 moves NM, not OP.
+     - op_quad_margin row in ``signoff run`` (99 mV at ss_cold); op in
+       ``make crossings`` at fs_cold.
+   * - L7
+     - The array's own row had no legal bias or load, because a listed
+       cell with no layout fails in kind analog and ideal sources may not
+       stand in.
+     - serious
+     - The deck includes the bias and the TIA of the row without listing
+       them. Each synapse's full-scale current is the change in the drop
+       across RT when it alone goes to full scale.
+     - array_match row at every corner in ``signoff run`` of
+       ``signoff/synapse_array.toml``.
+   * - L8
+     - Probes through the row wrapper find no node once the array is
+       extracted, and the estimated loads of VDDS, PB and NB would be
+       counted twice.
+     - minor
+     - The op bench builds the row from the schematic synapse and says
+       so. The fullscale bench reads synapse 0's current as (OUT - SUM) /
+       RT. The estimated loads of VDDS, PB, NB and the synapse's own
+       nodes are removed.
+     - op rows in ``signoff run`` and op in ``make crossings`` (schematic
+       synapse); fullscale row at tt (extracted).
+   * - L9
+     - The offset and noise benches ran the schematic synapse, so the
+       offset row, which the specification wants extracted, stayed on the
+       schematic.
+     - minor
+     - The one-synapse fixture drives synapse 0 of the array and ties
+       IOUT1 to IOUT3 to the VREF node. The thd and bandwidth benches run
+       the whole row, with the array extracted.
+     - offset, noise, fullscale, thd and bandwidth rows in ``signoff
+       run`` on the extracted array.
+   * - L10
+     - A record holding NaN or inf passed, for example as a settling time
+       of 0 us.
+     - serious
+     - Every measurement function refuses non-finite samples and
+       settings.
+     - pytest: tests/test_measure.py, and a post test with a NaN record
+       in tests/test_post.py.
+   * - L11
+     - A reader that reads one point fewer passed, because the damaged
+       cases were cut mid-value at half length.
+     - serious
+     - Cases cut exactly one point short, binary and ASCII.
+     - pytest: tests/test_raw.py.
+   * - L12
+     - THD was tested on the 2nd and 3rd harmonics only, so a sum that
+       leaves out higher ones passed.
+     - serious
+     - Known answers with a 5th and a 10th harmonic, and one with
+       ``harmonics=4`` that leaves the 5th out.
+     - pytest: tests/test_measure.py and tests/test_post.py.
+   * - L13
+     - Noise integrated from 2 Hz instead of 1 Hz passed every test.
+     - serious
+     - A flicker-dominated known answer through the post script, at a
+       tolerance of 1e-4.
+     - pytest: tests/test_post.py.
+   * - L14
+     - Settling read 0 us when the output never left the band at the
+       enable edge.
+     - serious
+     - The measurement refuses an output already inside the band at the
+       edge. Tests cover the first of two edges, the last plot of a file,
+       the later of two equal time points and finite expected values.
+     - pytest: tests/test_measure.py and tests/test_post.py.
+   * - L15
+     - The log screen passed failed gmin or source stepping, a transient
+       operating point and default parameters.
+     - minor
+     - Those patterns are refused, each with a test. The screen then
+       refused the wakeup run at ss_cold on the extracted array, whose
+       operating point had failed, and the bench now starts from every
+       node at 0 V.
+     - pytest: tests/test_measure.py; the wakeup row at ss_cold in
+       ``signoff run``.
+   * - L16
+     - Noise was judged at zero weight only, where the level shifters'
+       noise does not reach OUT.
+     - minor
+     - The noise bench runs at w0 = 0, +100 mV and -100 mV, and the row
+       takes the worst.
+     - noise row at every corner in ``signoff run`` (1.28 nA at
+       ff_cold_high, extracted).
+   * - L17
+     - The power-down total left out the currents of the inputs, weights
+       and EN (3.6 nA at ff_hot).
+     - minor
+     - The total counts every pin that a source drives.
+     - powerdown_total row at ff_hot in ``signoff run`` (157 nA).
+   * - L18
+     - Block benches put ideal currents and sources in place of the
+       neighbouring blocks.
+     - minor
+     - No row uses a block bench. The model's runs will use the real bias
+       and TIA around the extracted array, as the one-synapse fixture
+       does.
+     - None yet. The model bench is not built (pending items model and
+       mimquad:spec:model).

@@ -18,26 +18,47 @@ Full scale is +-1 uA a synapse at +-100 mV on input and weight (G = 100 uA/V^2).
 
 ## Results
 
-Every figure below is from the schematic (estimated wire loads, junction areas from the kit), made by `signoff run signoff/mimquad.toml`, the CI run, at the corners of the table. No layout is drawn yet, so no figure is extracted, and the model row has no figure yet.
+Every row that runs a synapse simulates the extraction of the drawn array (`build/layout/synapse_array.gds`, wiring capacitance only) beside the schematic bias and TIA. Each cell gives the extracted figure from `signoff run signoff/mimquad.toml`, the CI run, and after the slash the figure from `make schematic`, the same benches on the array's schematic. Figures at corners that a row does not hold are left out. The op rows probe device currents and inner nodes, which an extraction does not keep, so they run the schematic synapse in both runs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold_high | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
-| Full scale of one synapse, worst of four quadrants (%) | at most 10 at tt | 3.9 | | | | | |
-| Four synapses at full scale, \|OUT - VREF\| (V), + / - | 0.10 to 0.30 | 0.221 / 0.209 | 0.230 / 0.223 | 0.153 / 0.144 | 0.165 / 0.148 | 0.269 / 0.251 | 0.201 / 0.180 |
-| THD of one synapse, 1 kHz, 80 mV, w = +100 mV (dB) | at most -30 | -48.9 | -45.0 | -47.5 | -51.3 | -50.7 | -51.3 |
-| -3 dB bandwidth, input to OUT (kHz) | at least 100 | 1248 | 941 | 774 | 1340 | 1785 | 1104 |
-| Output noise current of one synapse, 1 Hz to 20 kHz (nA rms) | at most 4 | 1.02 | 0.98 | 0.79 | 0.93 | 1.23 | 0.91 |
-| Offset current of one synapse, sigma of 30 samples (nA) | at most 60 at tt | 30.9 | | | | | |
-| Supply power, four synapses active (uW) | at most 240 at tt | 201 | | | | | |
-| Power-down current from VDD (nA) | at most 200 at ff_hot | | | | 24.3 | | |
-| Power-down current from VDD and VREF together (nA) | at most 200 at ff_hot | | | | 154 | | |
-| Wake-up to 1 % (us) | at most 20 | 1.05 | 1.40 | 1.69 | 0.96 | 0.74 | 1.16 |
-| Phase margin of the TIA loop, worst of three inputs (deg) | at least 45 | 101 | 96.5 | 99.6 | 97.5 | 83.9 | 95.9 |
+| Full scale of one synapse, worst of four quadrants (%) | at most 10 at tt | 1.69 / 1.74 | | | | | |
+| Four synapses at full scale, OUT - VREF (V), + | 0.10 to 0.30 | 0.214 / 0.212 | 0.228 / 0.222 | 0.148 / 0.148 | 0.156 / 0.156 | 0.258 / 0.257 | 0.191 / 0.191 |
+| Four synapses at full scale, OUT - VREF (V), - | -0.30 to -0.10 | -0.215 / -0.215 | -0.232 / -0.228 | -0.149 / -0.149 | -0.153 / -0.155 | -0.258 / -0.259 | -0.187 / -0.189 |
+| THD of one synapse, 1 kHz, 80 mV, w = +100 mV (dB) | at most -30 | -48.0 / -48.4 | -44.4 / -44.8 | -46.7 / -47.2 | -50.2 / -50.6 | -49.6 / -50.0 | -50.2 / -50.6 |
+| -3 dB bandwidth, input to OUT (kHz) | at least 100 | 1093 / 1129 | 877 / 897 | 686 / 709 | 1088 / 1136 | 1526 / 1579 | 935 / 968 |
+| Output noise current of one synapse, 1 Hz to 20 kHz, worst of w = 0 and +-100 mV (nA rms) | at most 4 | 1.06 / 1.12 | 1.01 / 1.07 | 0.82 / 0.86 | 0.97 / 1.01 | 1.28 / 1.34 | 0.94 / 0.98 |
+| Offset current of one synapse, sigma of 30 samples (nA) | at most 60 at tt | 24.2 / 26.2 | | | | | |
+| Offset current of one synapse, no mismatch (nA) | -20 to 20 | 3.6 | -3.3 | 3.8 | 11.8 | 7.6 | 11.8 |
+| Supply power, four synapses active (uW) | at most 240 at tt | 197 / 201 | | | | | |
+| Power-down current from VDD (nA) | at most 200 at ff_hot | | | | 24.3 / 24.3 | | |
+| Power-down current from every driven pin (nA) | at most 200 at ff_hot | | | | 157 / 157 | | |
+| Wake-up to 1 % (us) | at most 20 | 1.19 / 1.17 | 1.63 / 1.59 | 1.86 / 1.81 | 1.18 / 1.12 | 0.84 / 0.82 | 1.32 / 1.29 |
+| Phase margin of the TIA loop, worst of three inputs (deg) | at least 45 | 99.7 / 100.3 | 92.0 / 94.0 | 97.1 / 98.3 | 96.5 / 97.1 | 86.6 / 84.8 | 98.4 / 96.8 |
+| Quad drain margin, schematic synapse (mV) | at least 0 | 196 | 99 | 142 | 326 | 273 | 326 |
 | Model against transistors (%) | at most 5 | not built | | | | | |
 
-The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C), ff_hot (1.26 V, 85 C), ff_cold_high (1.26 V, 0 C) and ff_hot_wcs (1.26 V, 85 C with the slow passives). The slow corners take the slow passives and ff_hot and ff_cold_high the fast ones. Stretch rows: THD is under -40 dB and noise under 2 nA rms at every corner. The same run holds the operating point to its own rows at every corner: quad overdrive 0.11 to 0.14 V at zero input, every weight follower at 4.3 uA or more, and every quad device at least 99 mV above its saturation voltage at zero input and at the four full-scale quadrants. `make offset300` gave an offset sigma of 35.8 nA from 300 samples at tt (schematic). `make crossings` (schematic, eight crossings of process, supply, temperature and passives) holds the mac, wakeup, stability and operating-point rows at each of them: the smallest full-scale swing is 0.118 V (ss, 85 C, 1.14 V, fast passives) and the least drain margin 81 mV (fs, 0 C, 1.14 V).
+The nominal offset row's schematic figures, from `signoff sim signoff/mimquad.toml offset_nominal --corner C --schematic` on the one-synapse fixture, are 0.1, -7.0, 1.5, 9.6, 3.3 and 9.6 nA in the order of the table. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C), ff_hot (1.26 V, 85 C), ff_cold_high (1.26 V, 0 C) and ff_hot_wcs (1.26 V, 85 C with the slow passives). The slow corners take the slow passives and ff_hot and ff_cold_high the fast ones. Stretch rows: THD is under -40 dB and noise under 2 nA rms at every corner, and the nominal offset stays within +-10 nA except at ff_hot and ff_hot_wcs (11.8 nA), where it is printed as a missed stretch row. The same run holds the operating point to its own rows at every corner (quad overdrive 0.11 to 0.14 V at zero input, every weight follower at 4.3 uA or more).
 
-Open items stand in `signoff/pending`: the model, the layout and its rules script, and the faults that come with them.
+signoff prints each row of `signoff/mimquad.toml` as met "on the schematic", because the bias and the TIA in the same netlist have no layout. The array in those runs is the extraction of the GDS, as the run's netlist `build/signoff/mimquad/netlists/synapse_array.spice` shows (about 490 wiring capacitors), and a `--release` run passes every row but the model. The wakeup bench also prints the largest excursion of OUT from VREF after the enable edge: 0.18 to 0.41 V over the corners (extracted), largest at ff_cold_high, where OUT dips to VREF - 0.41 V about 0.5 us after the edge while the NMOS mirrors' gates charge.
+
+`make crossings` (eight crossings of process, supply, temperature and passives, extracted array, op on the schematic synapse) holds the mac, wakeup, stability and operating-point rows at each of them: the smallest full-scale swing is 0.121 V (ss, 85 C, 1.14 V, fast passives), the least drain margin 81 mV (fs, 0 C, 1.14 V) and the least phase margin 86 degrees. `make offset300` gave an offset sigma of 30.3 nA from 300 samples at tt (extracted).
+
+## Layout
+
+![The drawn synapse array](doc/synapse_array.png)
+
+The four synapses (blocks 1 to 4) are drawn by `layout/synapse_array.tcl`, which places the kit's device generators in Magic and writes `build/layout/synapse_array.gds`. Each synapse is 56 um by 58.9 um, and the array is 224 um by 58.9 um, 13194 um^2 as `signoff run signoff/synapse_array.toml` reports it, with 1045 fF of wiring capacitance. That run ends SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, the four synapses' full-scale currents within 1e-5 % of their mean at every corner (the drawn synapses are copies of one cell, and the extraction carries capacitance only), and zero violations of the LU.b and wide-metal spacing rules as `layout/rules.py` measures them on the GDS.
+
+| Group | Arrangement |
+|---|---|
+| quad | two 2.7 um / 10 um fingers a device in a 2 by 4 common-centroid grid, OP devices (M1, M3) on one diagonal, dummy rows at both ends, a substrate ring |
+| NMOS mirror | the two sides' stacks interleaved in the same kind of grid, dummy rows at both ends, a ring shared with the quad's |
+| PMOS mirrors | one eight-finger row a mirror, diode and output in the order ABBA, shorted dummies at both ends, both rows in the VDDS well |
+| level shifter | each follower in an n-well of its own, its n-tap wired to its source; the two current sources in a pocket of the VDDS well |
+| straps | NB, VSS, PB and VDDS on Metal2 across the array (VSS and VDDS 1.2 um wide) |
+
+The picture is written by `make plot` (`layout/plot.py`).
 
 ## Ports
 
@@ -54,24 +75,27 @@ The subcircuit is `mimquad VDD VSS EN INP0 INN0 WP0 WN0 INP1 INN1 WP1 WN1 INP2 I
 
 ## Use
 
-You need the sign-off command `signoff`, ngspice 45, the IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2`, GNU make and Python 3.11 with venv. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and nothing on that list is signed off.
+You need the sign-off command `signoff`, ngspice 45, Magic, the IHP SG13G2 PDK at `$PDK_ROOT/ihp-sg13g2` (`/opt/pdk` unless the environment says otherwise), GNU make and Python 3.11 with venv. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, and nothing on that list is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | sets up `build/venv` (numpy, scipy and pytest from `requirements.txt`), runs every row bench at the typical corner with `signoff sim` and prints the results table |
-| `make test` | what CI runs: `signoff run` on each configuration in `signoff/`, then pytest, then the open items of `signoff/pending` |
+| `make` | sets up `build/venv` (numpy, scipy, pytest and klayout from `requirements.txt`), draws the layout, runs every row bench at the typical corner with `signoff sim` and prints the results table |
+| `make test` | what CI runs: draws the layout, runs `signoff run` on each configuration in `signoff/`, then pytest, then prints the open items of `signoff/pending` |
 
-Outside CI, `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges (`benches/crossings.toml`), and `make offset300` draws 300 mismatch samples of the offset row.
+Outside CI, `make layout` draws the array alone, `make schematic` runs the row benches on the array's schematic for comparison, `make crossings` runs the short benches at the crossings of the supply, temperature and process ranges (`benches/crossings.toml`), `make offset300` draws 300 mismatch samples of the offset row, and `make plot` writes the picture of the array.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `spice/` | one block a file (lvshift, wfollow, core, subtractor, bias, tia) and the compositions synapse and mimquad, hand-written |
-| `benches/` | one ngspice testbench a row, the block benches, and the crossings configuration |
+| `spice/` | one block a file (lvshift, wfollow, core, subtractor, bias, tia) and the compositions synapse, synapse_array and mimquad, hand-written |
+| `layout/` | `synapse_array.tcl` (the Magic script of the array), `rules.py` (LU.b and the wide-metal spacing rules, measured on the GDS with KLayout's Python module), `plot.py` (the picture) |
+| `benches/` | one ngspice testbench a row, the array's own row, the block benches, and the crossings configuration |
 | `mimquad/` | measurement code: raw-file reader, THD by FFT, noise integration, settling, and the post scripts of the benches |
-| `signoff/` | `mimquad.toml` (kind models, every row on the schematic), `mimquad.limits.toml` (the locked limits, copied unchanged), `pending` |
-| `tests/` | pytest; `tests/cases/` holds the generator of the test records, `tests/faults/` the planted faults |
-| `doc/` | design review table and design notes |
+| `signoff/` | `mimquad.toml` (kind models: every locked row, with the array extracted), `synapse_array.toml` (kind analog: DRC, LVS and extraction of the array, its match row and the rules rows), `mimquad.limits.toml` (the locked limits, copied unchanged), `pending` |
+| `tests/` | pytest; `tests/cases/` holds the generators of the test records and layouts, `tests/faults/` the planted faults |
+| `doc/` | design review table, design notes and the picture of the array |
+
+Three faults are planted, each as a patch that a signoff run applies to a copy: the quad's gates exchanged in the core schematic and the layout script alike (caught by the fullscale row), the TIA's feedback switch held on in power-down (caught by the power-down total), and a Metal2 line 0.22 um beside the VDDS strap (caught by the rules row, and by the kit's DRC as M2.e).
 
 The raw-file reader is the project's own (`mimquad/raw.py`, under 300 lines). The maintained reader on the package index that names ngspice is spicelib (1.6.4 in the listing that was read), a toolkit for running and editing simulations that carries a raw-file reader among its tools. It was weighed from that listing alone; it was not installed or tried here. The measurements must refuse a damaged or short record outright (an empty file, a file cut short of its header's point count, bytes left over, a vector that is asked for and absent), and a short reader that the tests exercise case by case is easier to hold to that than a general toolkit with its own policy on partial data. The own reader also keeps the run-time dependencies to numpy and scipy.
