@@ -27,8 +27,8 @@ def cases():
     return ROOT / "tests" / "cases" / "generated"
 
 
-class PostRun:
-    """Result of one post command with its figures parsed."""
+class CommandRun:
+    """Result of one command with the figures that it printed."""
 
     def __init__(self, result):
         self.returncode = result.returncode
@@ -40,7 +40,7 @@ class PostRun:
             match = FIGURE.match(line)
             if match:
                 self.figures[match.group(1)] = float(match.group(2))
-        self.errors = [line for line in self.lines if line.startswith("Error")]
+        self.errors = [line for line in self.lines if line.startswith("Error:")]
 
 
 @pytest.fixture
@@ -57,7 +57,7 @@ def post():
             [sys.executable, "-m", "mimquad.post", *arguments],
             cwd=ROOT, env=environment, capture_output=True, text=True,
             timeout=120)
-        return PostRun(result)
+        return CommandRun(result)
 
     return run
 

@@ -1,16 +1,15 @@
 """Layout rule script tests."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from conftest import CommandRun
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 FIGURES = [
     "lub_violations",
@@ -60,23 +59,6 @@ def netlist(tmp_path):
     return path
 
 
-class RulesRun:
-    """Result of one rules.py run with its figures parsed."""
-
-    def __init__(self, result):
-        self.returncode = result.returncode
-        self.stdout = result.stdout
-        self.stderr = result.stderr
-        self.lines = result.stdout.splitlines()
-        self.figures = {}
-        for line in self.lines:
-            match = FIGURE.match(line)
-            if match:
-                self.figures[match.group(1)] = int(match.group(2))
-        self.errors = [line for line in self.lines
-                       if line.startswith("Error:")]
-
-
 def run_rules(gds, netlist, *arguments, cell="synapse_array"):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_NETLIST", None)
@@ -88,7 +70,7 @@ def run_rules(gds, netlist, *arguments, cell="synapse_array"):
         cwd=ROOT, env=environment, capture_output=True, text=True,
         timeout=120)
     print(result.stdout, end="")
-    return RulesRun(result)
+    return CommandRun(result)
 
 
 def assert_counts(run, expected):
