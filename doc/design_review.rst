@@ -187,7 +187,11 @@ ss_cold, ss_hot and ff_hot. Runs named ``make crossings`` use
      - ``make test`` runs ``make layout`` before any ``signoff run``, and
        each fault that changes the layout names ``build = "make
        layout"``.
-     - ``.ci/run`` on a clean clone; the fault metal2_space_beside_strap.
+     - ``.ci/run`` on a clean clone; the fault metal2_space_beside_strap,
+       which the rules row catches in ``signoff run`` of
+       ``signoff/synapse_array.toml``. The kit's DRC fails it too, on M2.e
+       once a synapse, in a copy with the patch applied (``signoff run
+       signoff/synapse_array.toml --only drc``).
    * - L5
      - The rules script could not run as a plain script in kind analog,
        and KLayout's module was missing from the venv.
