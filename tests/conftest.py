@@ -15,16 +15,27 @@ sys.path.insert(0, str(ROOT))
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
+def generate(script, timeout):
+    """Run one generator of tests/cases and fail the session if it fails."""
+    generator = ROOT / "tests" / "cases" / script
+    result = subprocess.run([sys.executable, str(generator)],
+                            capture_output=True, text=True, timeout=timeout)
+    print(result.stdout, end="")
+    if result.returncode != 0:
+        pytest.fail(f"{script} failed:\n{result.stdout}{result.stderr}")
+    return ROOT / "tests" / "cases" / "generated"
+
+
 @pytest.fixture(scope="session")
 def cases():
     """Folder of records that make_cases.py writes once per session."""
-    generator = ROOT / "tests" / "cases" / "make_cases.py"
-    result = subprocess.run([sys.executable, str(generator)],
-                            capture_output=True, text=True, timeout=600)
-    print(result.stdout, end="")
-    if result.returncode != 0:
-        pytest.fail(f"make_cases.py failed:\n{result.stdout}{result.stderr}")
-    return ROOT / "tests" / "cases" / "generated"
+    return generate("make_cases.py", 600)
+
+
+@pytest.fixture(scope="session")
+def layouts():
+    """Folder of layouts that make_layouts.py writes once per session."""
+    return generate("make_layouts.py", 300) / "layouts"
 
 
 class CommandRun:

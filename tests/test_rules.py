@@ -39,19 +39,6 @@ XSYN0 VDDS VSS VSS IOUT0 synapse
 """
 
 
-@pytest.fixture(scope="session")
-def layouts():
-    """Folder of layouts that make_layouts.py writes once per session."""
-    generator = ROOT / "tests" / "cases" / "make_layouts.py"
-    result = subprocess.run([sys.executable, str(generator)],
-                            capture_output=True, text=True, timeout=300)
-    print(result.stdout, end="")
-    if result.returncode != 0:
-        pytest.fail(f"make_layouts.py failed:\n{result.stdout}"
-                    f"{result.stderr}")
-    return ROOT / "tests" / "cases" / "generated" / "layouts"
-
-
 @pytest.fixture
 def netlist(tmp_path):
     path = tmp_path / "netlist.spice"
