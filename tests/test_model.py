@@ -1,0 +1,251 @@
+"""Tests of the synapse model and its bench."""
+
+import itertools
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, CommandRun
+from mimquad import RecordError
+from mimquad import modelbench
+from mimquad.model import (Synapse, fit_noise, fit_product, plan_gain,
+                           read_figures, worst_error_pct)
+
+KNOWN = Synapse(g=104e-6, a2=0.8, a3=-2.2, b2=-0.5, b3=-0.8, ioff=3.6e-9,
+                sw=7.8e-24, sf=7.5e-20, rt=53e3)
+LEVELS = (-0.06, -0.04, -0.02, 0.0, 0.02, 0.04, 0.06)
+
+
+def grid():
+    points = np.array(list(itertools.product(LEVELS, LEVELS)))
+    return points[:, 0], points[:, 1]
+
+
+def write_ascii_raw(path, vectors, points=None):
+    """Write real vectors as an ngspice ASCII raw file of one plot."""
+    names = list(vectors)
+    length = len(vectors[names[0]])
+    lines = ["Title: model test", "Date: none", "Plotname: constants",
+             "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {length if points is None else points}",
+             "Variables:"]
+    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(length):
+        for column, name in enumerate(names):
+            prefix = f" {point}" if column == 0 else ""
+            lines.append(f"{prefix}\t{vectors[name][point]:.12e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Model equations
+
+def test_current_follows_the_equation():
+    x, w = 0.05, -0.03
+    shape = 1 + 0.8 * x - 2.2 * x**2 - 0.5 * w - 0.8 * w**2
+    assert KNOWN.current(x, w) == pytest.approx(104e-6 * x * w * shape + 3.6e-9)
+
+
+def test_plan_gain_at_equal_transconductance():
+    assert plan_gain(105e-6, 0.95, 1.0) == pytest.approx(99.75e-6)
+
+
+def test_noise_rms_integrates_white_and_flicker():
+    expected = np.sqrt(7.8e-24 * (20e3 - 1) + 7.5e-20 * np.log(20e3))
+    assert KNOWN.noise_rms(1, 20e3) == pytest.approx(expected)
+
+
+def test_row_adds_four_synapses_into_rt():
+    x = np.array([0.1, -0.1, 0.05, 0.0])
+    w = np.array([0.1, 0.1, -0.1, 0.1])
+    expected = 53e3 * sum(KNOWN.current(a, b) for a, b in zip(x, w))
+    assert KNOWN.row_output(x, w) == pytest.approx(expected)
+    assert KNOWN.ideal_output(x, w) == pytest.approx(
+        53e3 * 104e-6 * np.sum(x * w))
+
+
+# Fits
+
+def test_product_fit_returns_known_parameters():
+    x, w = grid()
+    fitted, residual = fit_product(x, w, KNOWN.current(x, w), KNOWN.ioff)
+    for name in ("g", "a2", "a3", "b2", "b3"):
+        assert fitted[name] == pytest.approx(getattr(KNOWN, name), rel=1e-3)
+    assert residual < 1e-15
+
+
+@pytest.mark.parametrize("name, factor", [("g", 2.0), ("a3", -1.0),
+                                          ("b3", -1.0), ("a2", -1.0)])
+def test_product_fit_tells_a_wrong_parameter(name, factor):
+    changed = Synapse(**{**KNOWN.__dict__,
+                         name: getattr(KNOWN, name) * factor})
+    x, w = grid()
+    fitted, _ = fit_product(x, w, changed.current(x, w), KNOWN.ioff)
+    assert fitted[name] != pytest.approx(getattr(KNOWN, name), rel=0.2)
+    assert fitted[name] == pytest.approx(getattr(changed, name), rel=1e-3)
+
+
+def test_product_fit_needs_both_signs():
+    x, w = grid()
+    keep = x >= 0
+    with pytest.raises(RecordError, match="too few levels"):
+        fit_product(x[keep], w[keep], KNOWN.current(x[keep], w[keep]), 0)
+
+
+def test_product_fit_refuses_non_finite_current():
+    x, w = grid()
+    current = KNOWN.current(x, w)
+    current[5] = np.nan
+    with pytest.raises(RecordError, match="non-finite"):
+        fit_product(x, w, current, KNOWN.ioff)
+
+
+def test_noise_fit_returns_known_terms():
+    freq = np.logspace(0, np.log10(20e3), 200)
+    fitted, error = fit_noise(freq, KNOWN.noise_density(freq))
+    assert fitted["sw"] == pytest.approx(KNOWN.sw, rel=1e-6)
+    assert fitted["sf"] == pytest.approx(KNOWN.sf, rel=1e-6)
+    assert error < 1e-6
+
+
+def test_noise_fit_refuses_an_empty_density():
+    freq = np.logspace(0, 4, 20)
+    with pytest.raises(RecordError, match="not positive"):
+        fit_noise(freq, np.zeros_like(freq))
+
+
+# Worst error
+
+def test_worst_error_is_found_in_both_orders():
+    measured = np.array([1.0, -1.0, -1.0, 1.0])
+    predicted = np.array([1.01, -1.03, -0.98, 1.0])
+    forward = worst_error_pct(predicted, measured)
+    backward = worst_error_pct(predicted[::-1], measured[::-1])
+    assert forward == pytest.approx(3.0)
+    assert backward == pytest.approx(3.0)
+
+
+def test_worst_error_refuses_mismatched_records():
+    with pytest.raises(ValueError):
+        worst_error_pct([1.0, 2.0], [1.0])
+
+
+# Printed figures
+
+def test_figures_round_trip():
+    text = "\n".join(f"{name} = {value:.12g}"
+                     for name, value in KNOWN.figures().items())
+    rebuilt = Synapse.from_figures(read_figures(text))
+    for name, value in KNOWN.__dict__.items():
+        assert getattr(rebuilt, name) == pytest.approx(value, rel=1e-9)
+
+
+def test_missing_figure_fails():
+    figures = KNOWN.figures()
+    del figures["a3_per_v2"]
+    with pytest.raises(RecordError, match="a3_per_v2"):
+        Synapse.from_figures(figures)
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(RecordError, match="no number"):
+        read_figures("g_ua_v2 = 104.7\nioff_na = 3.6x\n")
+
+
+# Bench records
+
+def test_dc_record_is_read(tmp_path):
+    current = np.linspace(-1e-6, 1e-6, 5)
+    write_ascii_raw(tmp_path / "dc.raw",
+                    {"current": current, "rt": np.full(5, 53e3)})
+    read, rt = modelbench.read_dc(tmp_path / "dc.raw", 5)
+    assert read == pytest.approx(current)
+    assert rt == pytest.approx(53e3)
+
+
+def test_short_dc_record_fails(tmp_path):
+    write_ascii_raw(tmp_path / "dc.raw",
+                    {"current": np.zeros(4), "rt": np.full(4, 53e3)})
+    with pytest.raises(RecordError, match="4 currents, against 5 runs"):
+        modelbench.read_dc(tmp_path / "dc.raw", 5)
+
+
+def test_truncated_dc_record_fails(tmp_path):
+    write_ascii_raw(tmp_path / "dc.raw",
+                    {"current": np.zeros(4), "rt": np.full(4, 53e3)},
+                    points=5)
+    with pytest.raises(RecordError, match="truncated"):
+        modelbench.read_dc(tmp_path / "dc.raw", 5)
+
+
+def test_missing_dc_record_fails(tmp_path):
+    with pytest.raises(RecordError, match="cannot be read"):
+        modelbench.read_dc(tmp_path / "dc.raw", 5)
+
+
+def test_noise_record_must_cover_the_band(tmp_path):
+    freq = np.logspace(0, 3, 31)
+    write_ascii_raw(tmp_path / "noise.raw",
+                    {"frequency": freq, "onoise_spectrum": np.full(31, 1e-7)})
+    with pytest.raises(RecordError, match="short of the stop"):
+        modelbench.read_noise(tmp_path / "noise.raw", 53e3)
+
+
+def test_deck_keeps_only_the_parent_of_the_tia():
+    kept = modelbench.parents((ROOT / "spice/tia.spice").read_text(),
+                              {"tia_ota", "tia_feedback"})
+    assert modelbench.subcircuits(kept) == {"tia"}
+
+
+def test_netlist_without_the_array_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a b\n.ends\n")
+    with pytest.raises(RecordError, match="no subcircuit synapse_array"):
+        modelbench.write_deck(tmp_path, tmp_path / "header.spice", netlist)
+
+
+def test_failed_simulation_fails(tmp_path):
+    deck = tmp_path / "model.sp"
+    deck.write_text("* broken deck\nr1 a 0 1k\nxmissing a b nosuchcell\n"
+                    ".control\nop\n.endc\n.end\n")
+    with pytest.raises(RecordError):
+        modelbench.simulate(deck)
+
+
+def test_bench_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = CommandRun(subprocess.run(
+        [sys.executable, "-m", "mimquad.modelbench"], cwd=ROOT,
+        env=environment, capture_output=True, text=True, timeout=60))
+    assert result.returncode == 1
+    assert result.errors == ["Error: SIGNOFF_HEADER is not set; run this "
+                             "bench from signoff"]
+
+
+def bench_records(synapse):
+    runs = modelbench.points()
+    x = np.array([point[0] for point in runs])
+    w = np.array([point[1] for point in runs])
+    freq = np.logspace(0, np.log10(20e3), 100)
+    return runs, synapse.current(x, w), freq, synapse.noise_density(freq)
+
+
+def test_bench_fit_agrees_with_a_known_synapse():
+    runs, current, freq, density = bench_records(KNOWN)
+    synapse, checks = modelbench.fit(runs, current, 53e3, freq, density)
+    assert synapse.g == pytest.approx(KNOWN.g, rel=1e-6)
+    assert synapse.ioff == pytest.approx(KNOWN.ioff)
+    assert checks["error_pct"] < 1e-6
+    assert checks["i_pn_ua"] == pytest.approx(
+        KNOWN.current(0.1, -0.1) * 1e6)
+
+
+def test_bench_fit_reports_a_full_scale_miss():
+    runs, current, freq, density = bench_records(KNOWN)
+    current[-3] *= 1.03
+    _, checks = modelbench.fit(runs, current, 53e3, freq, density)
+    assert checks["error_pct"] == pytest.approx(100 * 0.03 / 1.03, rel=1e-3)
