@@ -211,6 +211,65 @@ Crossings after drawing
    sim benches/crossings.toml offset_nominal``, reads 3.8 to 13.6 nA, the
    largest at ff, 85 C, 1.14 V.
 
+Model
+-----
+
+One value where the raw file wants a column
+   The model bench first wrote RT as a one-element vector beside the
+   53-point current vector. ngspice wrote both under one point count, so
+   the reader found 53 values of RT and refused them. The bench now keeps
+   RT from every run in a vector as long as the currents, and checks that
+   they agree. They differ by parts per billion, because rppd follows its
+   voltage.
+
+Mirror fault and the agreement row
+   With the output side of an NMOS mirror drawn 10 % wide (the planted
+   fault nmos_mirror_output_wide, LVS and DRC clean on its layout), the
+   model bench at tt read Ioff = 339 nA and G 5 % high, and the agreement
+   row still passed at 4.8 %, because the model is fitted to the same
+   netlist. The row on the fitted Ioff (within +-20 nA at every corner)
+   catches it at 204 to 474 nA in ``signoff run``. Without the fault Ioff
+   reads -3.3 to 11.8 nA and matches the offset bench's transient to
+   0.01 nA at every corner.
+
+Long THD records
+   ``make records`` ran the model bench and the THD row at the six CI
+   corners, extracted. From the model, THD of one synapse falls with the
+   square of the amplitude, from -81.5 to -87.5 dB at 10 mV to -41.3 to
+   -47.4 dB at 100 mV, the worst at ss_cold, and moves by 0.1 dB at most
+   across the weight. a2 and b2 fit to 1e-6 /V or less, so the model
+   makes third-order distortion only. At the specification's point
+   (80 mV, w = +100 mV) the model reads 0.66 to 1.52 dB below the
+   transistors' THD row (-49.05 against -47.96 dB at tt, -45.25 against
+   -44.45 dB at ss_cold). The gap is static. The DC transfer curve of the
+   transfer bench at tt (w = +100 mV, 5 mV steps, extracted), interpolated
+   and driven with the same 80 mV sine, gives -47.92 dB, within 0.04 dB of
+   the transient. A cubic fitted to that curve out to 100 mV has a3 =
+   -2.31 /V^2 against the -2.16 /V^2 of the model's fit to 60 mV, which is
+   0.6 dB of the gap, and the rest is order five and up, which the model
+   does not carry. The model therefore reads THD about 1 dB low near full
+   scale.
+   The transistors also carry even terms outside the model's form. At zero
+   weight the current falls from 3.6 nA to zero at x = +-100 mV, and at
+   zero input it falls to 2.4 nA at w = +-100 mV. They show in the lower
+   panel of the datasheet's transfer curve.
+
+Weighted sum on ECG-like features
+   ``tests/cases/make_ecg.py`` writes 300 synthetic beats (normal,
+   bigeminy, atrial fibrillation, motion and tachycardia episodes) with
+   four features scaled into +-100 mV and four trained weight sets.
+   ``make records`` gives the model's row output against RT G sum(x w)
+   with a mean error of -0.31 to +1.44 % of the full-scale sum and a worst
+   of 1.95 % (ff_hot). The mean is the four offsets into RT, and the spread
+   comes from a3 and b3. Eight of the vectors, run through the whole row on
+   the extracted array at tt, differ from the model by -0.62 to -0.87 mV
+   (0.28 to 0.39 % of the full-scale sum).
+   Most of that is the TIA. SUM sits at VREF - 0.54 mV and moves against
+   OUT by 0.54 % of its swing, a loop gain near 185 at DC, which the model
+   leaves out, because it is fitted to (OUT - SUM) / RT. Less SUM - VREF
+   the difference is -0.08 to -0.39 mV, of the size of the even terms
+   named above (a few nA a synapse into 53 kOhm).
+
 Benches
 -------
 
@@ -237,3 +296,14 @@ Bench mechanics
    integral is clipped to 20 kHz. Two copies of tia_ota and tia_feedback
    (one from the configuration, one from the deck's include) drew
    redefinition warnings, so the two are listed as cells.
+
+Warnings of the kit's resistor model
+   The decks that repeat ``op`` after a change of their sources (the
+   fullscale, model and transfer benches) log "V(i2,c) voltage is greater
+   than specified by vmax" from the R3-CMC model of RT and RZ, 6 to 55
+   times a run in the model bench at the six CI corners. The THD, noise,
+   wakeup, offset and bandwidth benches at tt log none. The kit's rppd
+   sets no vmax, so the model's default applies, and the warnings are
+   taken to come from the Newton iterations between two operating points.
+   That was not checked further, and the log screen does not count them
+   as failures.

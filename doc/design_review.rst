@@ -12,8 +12,8 @@ against the specification, the circuit and the sign-off tool's manual (L3 to
 L9, by reading alone), and the benches and the measurement code were audited
 with short runs and with bugs planted in a copy of the code (L10 to L18).
 
-Each finding has been fixed in the architecture, the circuit, the benches or
-the measurement code, or is bound to a part that is not built yet. The table
+Each finding has been fixed in the architecture, the circuit, the benches,
+the measurement code or the model. The table
 names the run or test that covers each one. Runs named ``signoff run`` are the
 CI runs of ``signoff/mimquad.toml`` (the drawn array extracted, the bias and
 the TIA on the schematic) at the corners tt, ss_cold, ss_hot, ff_hot,
@@ -110,16 +110,17 @@ ss_cold, ss_hot and ff_hot. Runs named ``make crossings`` use
        24 % high.
      - minor
      - G = 2 K' gx r / (1 + r). The quad and followers are sized together.
-     - fullscale row at tt in ``signoff run``. The model's description
-       will carry it (the model is not built yet).
+     - fullscale row at tt in ``signoff run``; ``plan_gain`` in
+       ``mimquad/model.py``, which a test holds to the formula.
    * - R11
      - An NMOS mirror output 10 % wide cannot be caught by the agreement
        row, because the model is fitted to the same netlist.
      - minor
      - The fault is caught by a row on a figure that the model bench
        prints (fitted gain or offset).
-     - None yet. The fault comes with the model bench (pending item
-       fault-mirror).
+     - model_offset row on the model bench's fitted Ioff in ``signoff
+       run``, which catches the planted fault nmos_mirror_output_wide at
+       every corner (204 to 474 nA against +-20 nA).
    * - S1
      - In power-down at ff, 85 C, 1.26 V the collapsed VDDS lets each
        subtractor's output PMOS conduct backwards from SUM, which RT holds
@@ -146,7 +147,7 @@ ss_cold, ss_hot and ff_hot. Runs named ``make crossings`` use
        and TIA.
      - drc, lvs, pex and the array_match row in ``signoff run`` of
        ``signoff/synapse_array.toml``; every row of ``signoff/mimquad.toml``
-       but op on the extracted array. The model row is not built yet.
+       but op on the extracted array, the model row included.
    * - L1
      - With no mismatch the synapse drew +17 to +46 nA at zero input, as
        much as the random sigma, because each mirror output and its diode
@@ -302,8 +303,7 @@ ss_cold, ss_hot and ff_hot. Runs named ``make crossings`` use
      - Block benches put ideal currents and sources in place of the
        neighbouring blocks.
      - minor
-     - No row uses a block bench. The model's runs will use the real bias
-       and TIA around the extracted array, as the one-synapse fixture
-       does.
-     - None yet. The model bench is not built (pending items model and
-       mimquad:spec:model).
+     - No row uses a block bench. The model bench runs the real bias and
+       TIA around the extracted array, in the one-synapse fixture.
+     - model and model_offset rows in ``signoff run``, whose bench writes
+       its deck from ``benches/single.inc``.

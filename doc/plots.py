@@ -1,0 +1,403 @@
+"""Datasheet plots.
+
+doc/plots.py draws doc/transfer.png, doc/thd.png, doc/noise.png and
+doc/wakeup.png from two runs: the spec folder of a sign-off run of
+signoff/mimquad.toml (the model, noise and wakeup benches per corner, and
+values.csv) and the spec folder of a run of the transfer bench of
+benches/records.toml. Each PNG names this script and the runs in its
+metadata.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+from itertools import cycle
+from pathlib import Path
+
+# keep BLAS to one thread on the shared machine
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mimquad import RecordError, measure  # noqa: E402
+from mimquad.model import Synapse, read_figures  # noqa: E402
+from mimquad.post import log_figure, scale_of, window_mean  # noqa: E402
+from mimquad.raw import read_raw, select  # noqa: E402
+from mimquad.records import SINE_FREQ, model_thd, read_text  # noqa: E402
+
+SCRIPT = "doc/plots.py"
+SIZE = (6.4, 4.0)
+DPI = 100
+MAX_BYTES = 150_000
+CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high",
+                "ff_hot_wcs")
+COLOURS = ("#1f4e9c", "#c0392b", "#e08a1e", "#2e8b57", "#7b4fa0", "#555555")
+
+# THD of the model, on the sine of the records
+THD_WEIGHT = 0.1
+THD_AMPLITUDES = np.arange(2, 21) * 0.005
+THD_SPEC_AMPLITUDE = 0.08
+THD_LIMIT_DB = -30
+
+# Wake-up records and the settling band of the wakeup row
+WAKEUP_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
+SETTLE_BAND = 0.01
+FINAL_WINDOW = 2e-6
+WAKEUP_SPAN = (-1, 10)
+NOISE_LINE = re.compile(r"^noise plot \S+ at w0 = (\S+) V", re.MULTILINE)
+
+
+def say(text):
+    print(f"plots: {text}", file=sys.stderr, flush=True)
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) \
+        else str(path)
+
+
+def run_folder(spec, bench, corner):
+    folder = Path(spec) / bench / corner
+    if not folder.is_dir():
+        raise RecordError(f"{folder} does not exist, so there is no {bench} "
+                          f"run at {corner}")
+    return folder
+
+
+def ordered(corners):
+    return sorted(corners, key=lambda corner: (
+        CORNER_ORDER.index(corner) if corner in CORNER_ORDER
+        else len(CORNER_ORDER), corner))
+
+
+def bench_corners(spec, bench):
+    folder = Path(spec) / bench
+    corners = [path.name for path in folder.glob("*") if path.is_dir()] \
+        if folder.is_dir() else []
+    if not corners:
+        raise RecordError(f"{folder} holds no corner of the {bench} bench")
+    return ordered(corners)
+
+
+# Read the records
+
+def corner_model(spec, corner):
+    path = run_folder(spec, "model", corner) / "command.log"
+    text = read_text(path)
+    errors = [line for line in text.splitlines() if line.startswith("Error")]
+    if errors:
+        raise RecordError(f"{path}: {errors[0]}")
+    try:
+        return Synapse.from_figures(read_figures(text))
+    except RecordError as error:
+        raise RecordError(f"{path}: {error}") from None
+
+
+def row_values(spec, row, unit):
+    """Value of one row of values.csv at each corner."""
+    path = Path(spec) / "values.csv"
+    lines = list(csv.DictReader(read_text(path).splitlines()))
+    values = {}
+    for line in lines:
+        if line.get("row") != row:
+            continue
+        corner = line.get("where")
+        if corner in values:
+            raise RecordError(f"{path}: two {row} values at {corner}")
+        if line.get("unit") != unit:
+            raise RecordError(f"{path}: {row} at {corner} is in "
+                              f"'{line.get('unit')}', not {unit}")
+        try:
+            values[corner] = float(line.get("value"))
+        except (TypeError, ValueError):
+            values[corner] = math.nan
+        if not math.isfinite(values[corner]):
+            raise RecordError(f"{path}: {row} at {corner} is "
+                              f"'{line.get('value')}', not a number")
+    if not values:
+        raise RecordError(f"{path}: no line of row {row}")
+    return values
+
+
+def read_transfer(spec):
+    """Input and current of the transfer bench at tt, for each weight."""
+    path = run_folder(spec, "transfer", "tt") / "transfer.raw"
+    plot = select(read_raw(path), "input", "weight", "current")
+    if plot.is_complex:
+        raise RecordError(f"{path}: the transfer record is complex")
+    inputs = plot.vector("input").real
+    weights = plot.vector("weight").real
+    currents = plot.vector("current").real
+    curves = {}
+    for weight in np.unique(weights):
+        chosen = weights == weight
+        if np.count_nonzero(chosen) < 2:
+            raise RecordError(f"{path}: one point at w = {weight:g} V")
+        order = np.argsort(inputs[chosen])
+        curves[float(weight)] = (inputs[chosen][order],
+                                 currents[chosen][order])
+    say(f"read {shown(path)}: {len(curves)} weights, "
+        f"{inputs.size} points")
+    return curves
+
+
+def read_noise(spec, corner):
+    """Frequency and output noise current density at w0 = 0."""
+    folder = run_folder(spec, "noise", corner)
+    text = read_text(folder / "run.log")
+    measure.check_log(text)
+    rt = log_figure(text, "rt")
+
+    # the deck names the weight of each spectrum in the order it writes them
+    weights = NOISE_LINE.findall(text)
+    if not weights or float(weights[0]) != 0:
+        raise RecordError(f"{folder / 'run.log'}: the first noise spectrum "
+                          "is not named as the one at w0 = 0")
+    path = folder / "noise.raw"
+    plot = next((plot for plot in read_raw(path)
+                 if plot.has("onoise_spectrum")), None)
+    if plot is None:
+        raise RecordError(f"{path}: no plot holds onoise_spectrum")
+    freq = scale_of(plot, "frequency")
+    density = np.abs(plot.vector("onoise_spectrum")) / rt
+    say(f"read {shown(path)}: {freq.size} points, RT {rt / 1e3:.4g} kOhm")
+    return freq, density
+
+
+def read_wakeup(spec, corner):
+    """OUT - VREF after the enable edge, and its final value."""
+    path = run_folder(spec, "wakeup", corner) / "wakeup.raw"
+    plot = select(read_raw(path), "v(out)", "v(vref)", "v(en)")
+    time = scale_of(plot, "time")
+    swing = plot.vector("v(out)").real - plot.vector("v(vref)").real
+    enable = plot.vector("v(en)").real
+
+    # take the edge at half the enable swing, which is VDD / 2
+    edge = measure.edge_time(time, enable, (enable.min() + enable.max()) / 2)
+    window = time >= time[-1] - FINAL_WINDOW
+    if np.count_nonzero(window) < 2 or edge >= time[-1] - FINAL_WINDOW:
+        raise RecordError(f"{path}: the record ends too soon after the edge")
+    final = window_mean(time[window], swing[window])
+    say(f"read {shown(path)}: edge at {edge * 1e6:.4g} us, final "
+        f"{final * 1e3:.4g} mV")
+    return time - edge, swing, final
+
+
+# Draw the figures
+
+def save(figure, path, source):
+    figure.savefig(path, dpi=DPI,
+                   metadata={"Software": SCRIPT, "Source": source})
+    plt.close(figure)
+    size = path.stat().st_size
+    if size >= MAX_BYTES:
+        raise RecordError(f"{path} is {size} bytes, over {MAX_BYTES}")
+    say(f"wrote {shown(path)} ({size / 1e3:.1f} kB)")
+
+
+def draw_transfer(curves, synapse):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
+                                          height_ratios=(3, 1))
+    colours = plt.get_cmap("plasma")(np.linspace(0, 0.85, len(curves)))
+    for colour, (weight, (inputs, currents)) in zip(colours, curves.items()):
+        upper.plot(inputs * 1e3, currents * 1e6, color=colour, linewidth=4,
+                   alpha=0.35)
+        grid = np.linspace(inputs[0], inputs[-1], 201)
+        upper.plot(grid * 1e3, synapse.current(grid, weight) * 1e6,
+                   color=colour, linestyle="--", linewidth=1.2,
+                   label=f"w = {weight * 1e3:+.0f} mV")
+        error = synapse.current(inputs, weight) - currents
+        lower.plot(inputs * 1e3, error * 1e9, color=colour, linewidth=1.2)
+
+    # add the line styles to the legend
+    upper.plot([], [], color="black", linewidth=4, alpha=0.35,
+               label="transistors")
+    upper.plot([], [], color="black", linestyle="--", linewidth=1.2,
+               label="model")
+    upper.set_ylabel("Output current (uA)")
+    upper.set_title("One synapse at tt, extracted array")
+    upper.legend(fontsize="small", loc="center left",
+                 bbox_to_anchor=(1.01, 0.5))
+    lower.set_ylabel("Model error\n(nA)")
+    lower.set_xlabel("Input x (mV)")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    return figure
+
+
+def draw_thd(models, measured):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for colour, (corner, synapse) in zip(cycle(COLOURS), models.items()):
+        curve = [model_thd(synapse, amplitude, THD_WEIGHT)[2]
+                 for amplitude in THD_AMPLITUDES]
+        axes.plot(THD_AMPLITUDES * 1e3, curve, color=colour, label=corner)
+        axes.plot(THD_SPEC_AMPLITUDE * 1e3, measured[corner], color=colour,
+                  marker="o", linestyle="none")
+
+    axes.plot([], [], color="black", marker="o", linestyle="none",
+              label="transistors, thd row")
+    axes.axhline(THD_LIMIT_DB, color="black", linestyle="--", linewidth=1,
+                 label=f"limit, {THD_LIMIT_DB} dB")
+    axes.set_xlabel("Input amplitude (mV)")
+    axes.set_ylabel("THD (dB)")
+    axes.set_title(f"THD of one synapse at w = {THD_WEIGHT * 1e3:+.0f} mV, "
+                   f"{SINE_FREQ / 1e3:g} kHz, model lines")
+    axes.set_xlim(THD_AMPLITUDES[0] * 1e3, THD_AMPLITUDES[-1] * 1e3)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize="small", ncol=2)
+    figure.tight_layout()
+    return figure
+
+
+def draw_noise(spectra, models):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for colour, (corner, (freq, density)) in zip(cycle(COLOURS),
+                                                 spectra.items()):
+        axes.loglog(freq, density * 1e12, color=colour, linewidth=4,
+                    alpha=0.35)
+        model = np.sqrt(models[corner].noise_density(freq))
+        axes.loglog(freq, model * 1e12, color=colour, linestyle="--",
+                    linewidth=1.2, label=corner)
+
+    axes.plot([], [], color="black", linewidth=4, alpha=0.35,
+              label="transistors, .noise")
+    axes.plot([], [], color="black", linestyle="--", linewidth=1.2,
+              label="model, sqrt(Sw + Sf / f)")
+    axes.set_xlim(1, 100e3)
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("Output noise current (pA/sqrt(Hz))")
+    axes.set_title("Output noise of one synapse, inputs at zero")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize="small")
+    figure.tight_layout()
+    return figure
+
+
+def draw_wakeup(records, settle):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
+                                          height_ratios=(3, 2))
+    visible = []
+    for colour, (corner, (time, swing, final)) in zip(cycle(COLOURS),
+                                                      records.items()):
+        visible.append(swing[(time >= WAKEUP_SPAN[0] * 1e-6)
+                             & (time <= WAKEUP_SPAN[1] * 1e-6)])
+        label = f"{corner}, settled at {settle[corner]:.3g} us"
+        upper.plot(time * 1e6, swing * 1e3, color=colour, label=label)
+        lower.plot(time * 1e6, (swing - final) / abs(final) * 100,
+                   color=colour)
+        lower.axvline(settle[corner], color=colour, linestyle=":",
+                      linewidth=1)
+
+    # show the band as a share of each corner's own final swing
+    lower.axhspan(-SETTLE_BAND * 100, SETTLE_BAND * 100, color="#cccccc",
+                  alpha=0.6, label=f"{SETTLE_BAND:.0%} band")
+    lower.set_ylim(-5, 5)
+    lower.set_xlim(*WAKEUP_SPAN)
+
+    # scale OUT to the span shown, since the run starts with every node at 0 V
+    visible = np.concatenate(visible) * 1e3
+    low, high = visible.min(), visible.max()
+    margin = 0.08 * (high - low)
+    upper.set_ylim(low - margin, high + margin)
+    upper.set_ylabel("OUT - VREF (mV)")
+    lower.set_ylabel("Deviation\n(% of final)")
+    lower.set_xlabel("Time after the enable edge (us)")
+    upper.set_title("Wake-up, four synapses at +100 mV by +100 mV")
+    upper.legend(fontsize="small", loc="lower right")
+    lower.legend(fontsize="small", loc="lower right")
+    for axes in (upper, lower):
+        axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    return figure
+
+
+def draw(spec, transfer, out):
+    """Read every record first, so that a missing one leaves doc/ as it is."""
+    say(f"reading the sign-off run {shown(spec)} and the transfer run "
+        f"{shown(transfer)}")
+    for folder in (spec, transfer):
+        if not Path(folder).is_dir():
+            raise RecordError(f"{folder} does not exist")
+
+    # read the models and the THD row at each corner
+    corners = bench_corners(spec, "model")
+    models = {corner: corner_model(spec, corner) for corner in corners}
+    say(f"read the model at {', '.join(corners)}")
+    measured = row_values(spec, "thd", "dB")
+    unmatched = sorted(set(measured) ^ set(models))
+    if unmatched:
+        raise RecordError(f"the model bench and the thd row of values.csv "
+                          f"do not cover the same corners "
+                          f"({', '.join(unmatched)} in one only)")
+    if "tt" not in models:
+        raise RecordError(f"{Path(spec) / 'model'} holds no tt run")
+
+    # read the transfer, noise and wake-up records
+    curves = read_transfer(transfer)
+    noise_corners = bench_corners(spec, "noise")
+    if "tt" not in noise_corners:
+        raise RecordError(f"{Path(spec) / 'noise'} holds no tt run")
+    lacking = [corner for corner in noise_corners if corner not in models]
+    if lacking:
+        raise RecordError(f"no model run at {', '.join(lacking)}, where "
+                          "the noise bench ran")
+    spectra = {corner: read_noise(spec, corner) for corner in noise_corners}
+    wakeups = {corner: read_wakeup(spec, corner)
+               for corner in WAKEUP_CORNERS}
+    settle = row_values(spec, "wakeup", "us")
+    missing = [corner for corner in WAKEUP_CORNERS if corner not in settle]
+    if missing:
+        raise RecordError(f"values.csv has no wakeup value at "
+                          f"{', '.join(missing)}")
+
+    # draw and write the pictures
+    out.mkdir(parents=True, exist_ok=True)
+    model_source = f"{shown(spec)}/model/*/command.log"
+    save(draw_transfer(curves, models["tt"]), out / "transfer.png",
+         f"{shown(transfer)}/transfer/tt/transfer.raw (transfer bench, "
+         f"extracted array at tt) and {shown(spec)}/model/tt/command.log")
+    save(draw_thd(models, measured), out / "thd.png",
+         f"{model_source} at {', '.join(models)} and the thd row of "
+         f"{shown(spec)}/values.csv")
+    save(draw_noise(spectra, models), out / "noise.png",
+         f"{shown(spec)}/noise/*/noise.raw at {', '.join(spectra)} and "
+         f"{model_source}")
+    save(draw_wakeup(wakeups, settle), out / "wakeup.png",
+         f"{shown(spec)}/wakeup/*/wakeup.raw at {', '.join(WAKEUP_CORNERS)} "
+         f"and the wakeup row of {shown(spec)}/values.csv")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the datasheet plots.")
+    parser.add_argument("signoff", type=Path,
+                        help="spec folder of the sign-off run, such as "
+                        "build/signoff/mimquad/spec")
+    parser.add_argument("transfer", type=Path,
+                        help="spec folder of the transfer run, such as "
+                        "build/signoff/records.sim.transfer/spec")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    args = parser.parse_args(argv)
+    try:
+        draw(args.signoff, args.transfer, args.out)
+    except (RecordError, ValueError, OSError) as error:
+        print(f"Error: plots.py: {error}", file=sys.stderr)
+        return 1
+    say("done")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,211 @@
+"""Datasheet tables from the sign-off runs.
+
+Generates doc/characteristics.rst from the folders that
+`signoff run signoff/mimquad.toml` and `signoff run signoff/synapse_array.toml`
+leave in build/signoff. A figure, corner or report that is missing fails.
+"""
+
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mimquad import RecordError  # noqa: E402
+from mimquad.model import read_figures  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high", "ff_hot_wcs")
+EXTRACTED = "signoff run, extracted"
+MODEL = "signoff run, model fitted to the extraction"
+SCHEMATIC = "signoff run, schematic TIA"
+
+# Full-scale currents that the model bench prints, by quadrant
+QUADRANTS = (("i_pp_ua", "+100", "+100"), ("i_pn_ua", "+100", "-100"),
+             ("i_np_ua", "-100", "+100"), ("i_nn_ua", "-100", "-100"))
+
+
+def say(text):
+    print(f"tables: {text}", file=sys.stderr, flush=True)
+
+
+class Run:
+    """Figures of one signoff run of mimquad.toml."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        path = self.folder / "spec" / "values.csv"
+        try:
+            with open(path, newline="") as stream:
+                lines = list(csv.DictReader(stream))
+        except OSError as error:
+            raise RecordError(f"{path}: cannot be read ({error.strerror})") \
+                from None
+        self.rows = {}
+        for line in lines:
+            self.rows.setdefault((line["row"], line["where"]), []).append(
+                float(line["value"]))
+        say(f"read {len(lines)} row values from {path}")
+
+    def row(self, name, corner, index=0):
+        values = self.rows.get((name, corner))
+        if not values or index >= len(values):
+            raise RecordError(f"the run has no value of row {name} at "
+                              f"{corner}")
+        return values[index]
+
+    def printed(self, bench, corner, name, log):
+        path = self.folder / "spec" / bench / corner / log
+        try:
+            figures = read_figures(path.read_text(errors="replace"))
+        except OSError as error:
+            raise RecordError(f"{path}: cannot be read ({error.strerror})") \
+                from None
+        if name not in figures:
+            raise RecordError(f"{path} has no figure {name}")
+        return figures[name]
+
+
+def area(folder):
+    path = Path(folder) / "report.json"
+    try:
+        figures = json.loads(path.read_text())["figures"]
+    except (OSError, ValueError, KeyError) as error:
+        raise RecordError(f"{path}: no figures ({error})") from None
+    if "synapse_array.area_um2" not in figures:
+        raise RecordError(f"{path} reports no area; run the whole "
+                          "configuration, not part of it")
+    return figures["synapse_array.area_um2"]
+
+
+def table(header, lines):
+    """A grid-free RST table with the first column left as labels."""
+    cells = [header] + lines
+    widths = [max(len(line[column]) for line in cells)
+              for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    text = [rule, "  ".join(cell.ljust(width)
+                            for cell, width in zip(header, widths)).rstrip(),
+            rule]
+    for line in lines:
+        text.append("  ".join(cell.ljust(width)
+                              for cell, width in zip(line, widths)).rstrip())
+    text.append(rule)
+    return "\n".join(text)
+
+
+def number(value, digits):
+    # adding zero turns a rounded -0.0 into 0.0
+    return f"{round(value, digits) + 0.0:.{digits}f}"
+
+
+def per_corner(run, label, unit, source, value, digits):
+    return [label, unit, source] + [number(value(corner), digits)
+                                    for corner in CORNERS]
+
+
+def build(run, array_folder):
+    header = ["Parameter", "Unit", "Source"] + list(CORNERS)
+    model = lambda name: (lambda corner: run.printed(  # noqa: E731
+        "model", corner, name, "command.log"))
+    row = lambda name, index=0: (lambda corner: run.row(  # noqa: E731
+        name, corner, index))
+
+    transfer = [
+        per_corner(run, "Gain G", "uA/V^2", MODEL, model("g_ua_v2"), 1),
+        per_corner(run, "Transimpedance RT", "kOhm", SCHEMATIC,
+                   model("rt_kohm"), 1),
+        *[per_corner(run, f"Full scale, x = {x} mV, w = {w} mV", "uA",
+                     EXTRACTED, model(name), 3)
+          for name, x, w in QUADRANTS],
+        per_corner(run, "Four synapses at full scale, OUT - VREF, +", "V",
+                   EXTRACTED, row("mac_positive"), 3),
+        per_corner(run, "Four synapses at full scale, OUT - VREF, -", "V",
+                   EXTRACTED, row("mac_negative"), 3),
+        per_corner(run, "Model against transistors, full scale", "%",
+                   EXTRACTED, row("model"), 2),
+    ]
+    dynamic = [
+        per_corner(run, "THD, 1 kHz, 80 mV, w = +100 mV", "dB", EXTRACTED,
+                   row("thd"), 1),
+        per_corner(run, "-3 dB bandwidth, input to OUT", "kHz", EXTRACTED,
+                   row("bandwidth"), 0),
+        per_corner(run, "Output noise current, 1 Hz to 20 kHz", "nA rms",
+                   EXTRACTED, row("noise"), 2),
+        per_corner(run, "Phase margin, worst of three inputs", "deg",
+                   EXTRACTED, lambda corner: min(
+                       run.rows[("stability", corner)]), 1),
+        per_corner(run, "Wake-up to 1 %", "us", EXTRACTED, row("wakeup"), 2),
+        per_corner(run, "Offset current, no mismatch", "nA", EXTRACTED,
+                   row("offset_nominal"), 1),
+        per_corner(run, "Offset current Ioff of the model", "nA", MODEL,
+                   model("ioff_na"), 1),
+    ]
+
+    parameters = [
+        per_corner(run, "a2", "1/V", MODEL, model("a2_per_v"), 3),
+        per_corner(run, "a3", "1/V^2", MODEL, model("a3_per_v2"), 2),
+        per_corner(run, "b2", "1/V", MODEL, model("b2_per_v"), 3),
+        per_corner(run, "b3", "1/V^2", MODEL, model("b3_per_v2"), 2),
+        per_corner(run, "Sw, white noise current", "pA^2/Hz", MODEL,
+                   model("sw_pa2_hz"), 2),
+        per_corner(run, "Sf, flicker noise current at 1 Hz", "pA^2/Hz",
+                   MODEL, model("sf_pa2"), 0),
+        per_corner(run, "Rms residual of the DC fit", "nA", MODEL,
+                   model("fit_residual_na"), 2),
+    ]
+
+    single = [
+        ["Full scale of one synapse, worst of four quadrants against "
+         "+-1 uA", "%", EXTRACTED, "tt", number(run.row("fullscale", "tt"), 2)],
+        ["Offset current, sigma of 30 mismatch samples", "nA", EXTRACTED,
+         "tt", number(run.row("offset", "tt, sigma of 30 samples"), 1)],
+        ["Supply power, four synapses active", "uW", EXTRACTED, "tt",
+         number(run.row("power", "tt"), 0)],
+        ["Power-down current from VDD", "nA", EXTRACTED, "ff_hot",
+         number(run.printed("powerdown", "ff_hot", "idd_na", "run.log"), 1)],
+        ["Power-down current from VREF", "nA", EXTRACTED, "ff_hot",
+         number(run.printed("powerdown", "ff_hot", "iref_na", "run.log"), 1)],
+        ["Power-down current from every driven pin", "nA", EXTRACTED,
+         "ff_hot", number(run.row("powerdown_total", "ff_hot"), 1)],
+        ["Area of the drawn array", "um^2",
+         "signoff run of synapse_array, layout", "any",
+         number(area(array_folder), 0)],
+    ]
+
+    return "\n\n".join([
+        ".. Generated by doc/tables.py from build/signoff/mimquad and "
+        "build/signoff/synapse_array; do not edit.",
+        "Transfer\n--------",
+        table(header, transfer),
+        "Dynamics, noise and offset\n--------------------------",
+        table(header, dynamic),
+        "Model parameters\n----------------",
+        table(header, parameters),
+        "Single-corner figures\n---------------------",
+        table(["Parameter", "Unit", "Source", "Corner", "Value"], single),
+    ]) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/mimquad")
+    parser.add_argument("--array", type=Path,
+                        default=ROOT / "build/signoff/synapse_array")
+    parser.add_argument("--out", type=Path,
+                        default=ROOT / "doc/characteristics.rst")
+    args = parser.parse_args()
+    try:
+        text = build(Run(args.run), args.array)
+    except (RecordError, KeyError) as error:
+        print(f"Error: {error}")
+        return 1
+    args.out.write_text(text)
+    say(f"wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

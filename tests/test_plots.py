@@ -1,0 +1,149 @@
+"""Datasheet plot tests."""
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from PIL import Image
+
+from conftest import ROOT
+from mimquad.model import Synapse
+
+PNGS = ("transfer.png", "thd.png", "noise.png", "wakeup.png")
+MODEL_CORNERS = ("tt", "ss_cold")
+WAKEUP_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
+SYNAPSE = Synapse(g=100e-6, a2=0.0, a3=-2.0, b2=0.0, b3=-0.8, ioff=3e-9,
+                  sw=8e-24, sf=7.5e-20, rt=53e3)
+
+
+def write_raw(path, plotname, columns):
+    """Binary ngspice raw file of one real plot, the scale first."""
+    names = list(columns)
+    values = np.column_stack([columns[name][1] for name in names])
+    header = [f"Title: {path.stem}", "Date: none", f"Plotname: {plotname}",
+              "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(values)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{columns[name][0]}"
+               for index, name in enumerate(names)]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_bytes("\n".join(header + ["Binary:", ""]).encode()
+                     + values.astype("<f8").tobytes())
+
+
+def make_records(base):
+    spec, transfer = base / "spec", base / "transfer"
+
+    # write the model figures and a noise spectrum at each corner
+    freq = np.logspace(0, 5, 251)
+    for corner in MODEL_CORNERS:
+        lines = [f"{name} = {value:.6g}"
+                 for name, value in SYNAPSE.figures().items()]
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+        density = np.sqrt(SYNAPSE.noise_density(freq)) * SYNAPSE.rt
+        write_raw(spec / "noise" / corner / "noise.raw",
+                  "Noise Spectral Density Curves",
+                  {"frequency": ("frequency", freq),
+                   "onoise_spectrum": ("voltage-density", density)})
+        (spec / "noise" / corner / "run.log").write_text(
+            f"rt = {SYNAPSE.rt:g}\nnoise plot noise1 at w0 = 0 V\n"
+            "No. of Data Rows : 251\n")
+
+    # write a first-order wake-up after an edge at 5 us
+    time = np.linspace(0, 50e-6, 5001)
+    enable = np.where(time < 5e-6, 0.0, 1.2)
+    rise = np.clip(time - 5e-6, 0, None) / 0.4e-6
+    for final, corner in zip((0.22, 0.15, 0.16), WAKEUP_CORNERS):
+        write_raw(spec / "wakeup" / corner / "wakeup.raw", "Transient",
+                  {"time": ("time", time),
+                   "v(out)": ("voltage", 0.6 - final * np.expm1(-rise)),
+                   "v(vref)": ("voltage", np.full_like(time, 0.6)),
+                   "v(en)": ("voltage", enable)})
+
+    # write the thd and wakeup rows
+    rows = ["row,where,value,unit,netlist"]
+    rows += [f"thd,{corner},-48.5,dB,extracted" for corner in MODEL_CORNERS]
+    rows += [f"wakeup,{corner},1.9,us,extracted" for corner in WAKEUP_CORNERS]
+    (spec / "values.csv").write_text("\n".join(rows) + "\n")
+
+    # write the model's own transfer curves
+    inputs, weights = np.meshgrid(np.linspace(-0.1, 0.1, 21),
+                                  [-0.1, -0.05, 0, 0.05, 0.1])
+    currents = SYNAPSE.current(inputs, weights)
+    write_raw(transfer / "transfer" / "tt" / "transfer.raw", "constants",
+              {"yes": ("notype", np.ones(inputs.size)),
+               "input": ("notype", inputs.ravel()),
+               "weight": ("notype", weights.ravel()),
+               "current": ("notype", currents.ravel())})
+    return spec, transfer
+
+
+def draw(spec, transfer, out):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "doc" / "plots.py"), str(spec),
+         str(transfer), "--out", str(out)],
+        capture_output=True, text=True, timeout=120)
+    print(result.stderr, end="")
+    return result
+
+
+def test_plots(tmp_path):
+    spec, transfer = make_records(tmp_path)
+    result = draw(spec, transfer, tmp_path / "png")
+    assert result.returncode == 0, result.stderr
+    for name in PNGS:
+        path = tmp_path / "png" / name
+        assert 10_000 < path.stat().st_size < 150_000, name
+        with Image.open(path) as image:
+            assert image.size == (640, 400)
+            assert image.text["Software"] == "doc/plots.py"
+            assert str(spec) in image.text["Source"]
+
+
+def drop_model_gain(spec, transfer):
+    path = spec / "model" / "ss_cold" / "command.log"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines
+                              if not line.startswith("g_ua_v2")))
+    return spec, transfer, "model figure 'g_ua_v2' is missing"
+
+
+def drop_wakeup_corner(spec, transfer):
+    (spec / "wakeup" / "ff_hot" / "wakeup.raw").unlink()
+    return spec, transfer, "ff_hot/wakeup.raw: cannot be read"
+
+
+def drop_thd_row(spec, transfer):
+    path = spec / "values.csv"
+    path.write_text(path.read_text().replace("thd,ss_cold", "thd_x,ss_cold"))
+    return spec, transfer, "do not cover the same corners (ss_cold"
+
+
+def drop_transfer_folder(spec, transfer):
+    return spec, transfer.parent / "missing", "missing does not exist"
+
+
+@pytest.mark.parametrize("breakage", [drop_model_gain, drop_wakeup_corner,
+                                      drop_thd_row, drop_transfer_folder])
+def test_missing_record_fails(tmp_path, breakage):
+    spec, transfer, reason = breakage(*make_records(tmp_path))
+    result = draw(spec, transfer, tmp_path / "png")
+    assert result.returncode == 1
+    errors = [line for line in result.stderr.splitlines()
+              if line.startswith("Error:")]
+    assert len(errors) == 1 and reason in errors[0], result.stderr
+    assert not (tmp_path / "png").exists()
+
+
+def test_tables_without_a_run_fail(tmp_path):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "doc/tables.py"), "--run",
+         str(tmp_path / "none"), "--array", str(tmp_path / "none"),
+         "--out", str(tmp_path / "characteristics.rst")],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout.startswith("Error:")
+    assert not (tmp_path / "characteristics.rst").exists()
