@@ -43,7 +43,7 @@ Every row that runs a synapse simulates the extraction of the drawn array (`buil
 
 The nominal offset row's schematic figures, from `signoff sim signoff/mimquad.toml offset_nominal --corner C --schematic` on the one-synapse fixture, are 0.1, -7.0, 1.5, 9.6, 3.3 and 9.6 nA in the order of the table. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C), ff_hot (1.26 V, 85 C), ff_cold_high (1.26 V, 0 C) and ff_hot_wcs (1.26 V, 85 C with the slow passives). The slow corners take the slow passives and ff_hot and ff_cold_high the fast ones. Stretch rows: THD is under -40 dB and noise under 2 nA rms at every corner, and the nominal offset stays within +-10 nA except at ff_hot and ff_hot_wcs (11.8 nA), where it is printed as a missed stretch row. The same run holds the operating point to its own rows at every corner (quad overdrive 0.11 to 0.14 V at zero input, every weight follower at 4.3 uA or more).
 
-signoff prints each row of `signoff/mimquad.toml` as met "on the schematic", because the bias and the TIA in the same netlist have no layout. The array in those runs is the extraction of the GDS, as the run's netlist `build/signoff/mimquad/netlists/synapse_array.spice` shows (about 490 wiring capacitors). The wakeup bench also prints the largest excursion of OUT from VREF after the enable edge: 0.18 to 0.41 V over the corners (extracted), largest at ff_cold_high, where OUT dips to VREF - 0.41 V about 0.5 us after the edge while the NMOS mirrors' gates charge.
+signoff prints each row of `signoff/mimquad.toml` as met "on the schematic", because the bias and the TIA in the same netlist have no layout. The array in those runs is the extraction of the GDS, as the run's netlist `build/signoff/mimquad/netlists/synapse_array.spice` shows (about 490 wiring capacitors). Both configurations also end SIGNOFF PASS under `signoff run --release`, run in a working tree that sits beside the locked limits, so the lock was compared. The wakeup bench also prints the largest excursion of OUT from VREF after the enable edge: 0.18 to 0.41 V over the corners (extracted), largest at ff_cold_high, where OUT dips to VREF - 0.41 V about 0.5 us after the edge while the NMOS mirrors' gates charge.
 
 `make crossings` (eight crossings of process, supply, temperature and passives, extracted array, op on the schematic synapse) holds the mac, wakeup, stability and operating-point rows at each of them: the smallest full-scale swing is 0.121 V (ss, 85 C, 1.14 V, fast passives), the least drain margin 81 mV (fs, 0 C, 1.14 V) and the least phase margin 86 degrees. `make offset300` gave an offset sigma of 30.3 nA from 300 samples at tt (extracted).
 
@@ -100,7 +100,7 @@ Outside CI, `make layout` draws the array alone, `make schematic` runs the row b
 | `benches/` | one ngspice testbench a row, the array's own row, the block benches, the crossings configuration, and `records.toml` with the transfer and weighted-sum benches that run outside CI |
 | `mimquad/` | measurement code (raw-file reader, THD by FFT, noise integration, settling, the post scripts of the benches), the synapse model (`model.py`), its bench (`modelbench.py`) and its long records (`records.py`) |
 | `signoff/` | `mimquad.toml` (kind models: every locked row, with the array extracted), `synapse_array.toml` (kind analog: DRC, LVS and extraction of the array, its match row and the rules rows), `mimquad.limits.toml` (the locked limits, copied unchanged), `pending` |
-| `tests/` | pytest; `tests/cases/` holds the generators of the test records and layouts, `tests/faults/` the planted faults |
+| `tests/` | pytest; `tests/cases/` holds the generators of the test records, the test layouts and the ECG-like feature vectors, `tests/faults/` the planted faults |
 | `doc/` | the datasheet, the design review table, the design notes, `plots.py` and `tables.py` (which write the datasheet's curves and its `characteristics.rst`) and the picture of the array |
 
 Four faults are planted, each as a patch that a signoff run applies to a copy: the quad's gates exchanged in the core schematic and the layout script alike (caught by the fullscale row), the output side of an NMOS mirror drawn 10 % wider than its diode side, again in the schematic and the layout script alike (caught by the model's offset row, 204 to 474 nA), the TIA's feedback switch held on in power-down (caught by the power-down total), and a Metal2 line 0.22 um beside the VDDS strap (caught by the rules row, and by the kit's DRC as M2.e).
