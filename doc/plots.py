@@ -9,8 +9,6 @@ metadata.
 """
 
 import argparse
-import csv
-import math
 import os
 import re
 import sys
@@ -31,10 +29,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mimquad import RecordError, measure  # noqa: E402
-from mimquad.model import Synapse, read_figures  # noqa: E402
 from mimquad.post import log_figure, scale_of, window_mean  # noqa: E402
 from mimquad.raw import read_raw, select  # noqa: E402
-from mimquad.records import SINE_FREQ, model_thd, read_text  # noqa: E402
+from mimquad.records import (SINE_FREQ, corner_model, model_thd,  # noqa: E402
+                             read_text, row_values)
 
 SCRIPT = "doc/plots.py"
 SIZE = (6.4, 4.0)
@@ -92,44 +90,6 @@ def bench_corners(spec, bench):
 
 
 # Read the records
-
-def corner_model(spec, corner):
-    path = run_folder(spec, "model", corner) / "command.log"
-    text = read_text(path)
-    errors = [line for line in text.splitlines() if line.startswith("Error")]
-    if errors:
-        raise RecordError(f"{path}: {errors[0]}")
-    try:
-        return Synapse.from_figures(read_figures(text))
-    except RecordError as error:
-        raise RecordError(f"{path}: {error}") from None
-
-
-def row_values(spec, row, unit):
-    """Value of one row of values.csv at each corner."""
-    path = Path(spec) / "values.csv"
-    lines = list(csv.DictReader(read_text(path).splitlines()))
-    values = {}
-    for line in lines:
-        if line.get("row") != row:
-            continue
-        corner = line.get("where")
-        if corner in values:
-            raise RecordError(f"{path}: two {row} values at {corner}")
-        if line.get("unit") != unit:
-            raise RecordError(f"{path}: {row} at {corner} is in "
-                              f"'{line.get('unit')}', not {unit}")
-        try:
-            values[corner] = float(line.get("value"))
-        except (TypeError, ValueError):
-            values[corner] = math.nan
-        if not math.isfinite(values[corner]):
-            raise RecordError(f"{path}: {row} at {corner} is "
-                              f"'{line.get('value')}', not a number")
-    if not values:
-        raise RecordError(f"{path}: no line of row {row}")
-    return values
-
 
 def read_transfer(spec):
     """Input and current of the transfer bench at tt, for each weight."""

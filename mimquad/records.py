@@ -1,6 +1,7 @@
 """Long records of the synapse row."""
 
 import csv
+import math
 import os
 import re
 import sys
@@ -297,9 +298,9 @@ def read_text(path):
             from None
 
 
-def bench_figures(folder, bench, corner):
-    """Figures that a command bench printed at one corner."""
-    path = Path(folder) / "spec" / bench / corner / "command.log"
+def bench_figures(spec, bench, corner):
+    """Figures that a command bench printed at one corner of a spec folder."""
+    path = Path(spec) / bench / corner / "command.log"
     text = read_text(path)
     errors = [line for line in text.splitlines() if line.startswith("Error")]
     if errors:
@@ -307,53 +308,63 @@ def bench_figures(folder, bench, corner):
     return read_figures(text), text
 
 
-def corner_model(folder, corner):
-    figures, _ = bench_figures(folder, "model", corner)
+def corner_model(spec, corner):
+    figures, _ = bench_figures(spec, "model", corner)
     try:
         return Synapse.from_figures(figures)
     except RecordError as error:
         raise RecordError(f"{corner}: {error}") from None
 
 
-def transistor_thd(folder, corners):
-    """THD row value in dB at each corner, from values.csv."""
-    path = Path(folder) / "spec" / "values.csv"
+def row_values(spec, row, unit):
+    """Value of one row of the spec folder's values.csv at each corner."""
+    path = Path(spec) / "values.csv"
     values = {}
-    for row in csv.DictReader(read_text(path).splitlines()):
-        if row.get("row") != "thd":
+    for line in csv.DictReader(read_text(path).splitlines()):
+        if line.get("row") != row:
             continue
-        corner = row.get("where")
+        corner = line.get("where")
         if corner in values:
-            raise RecordError(f"{path}: two thd values at {corner}")
-        if row.get("unit") != "dB":
-            raise RecordError(f"{path}: thd at {corner} is in "
-                              f"'{row.get('unit')}', not dB")
+            raise RecordError(f"{path}: two {row} values at {corner}")
+        if line.get("unit") != unit:
+            raise RecordError(f"{path}: {row} at {corner} is in "
+                              f"'{line.get('unit')}', not {unit}")
         try:
-            values[corner] = float(row.get("value"))
+            values[corner] = float(line.get("value"))
         except (TypeError, ValueError):
-            raise RecordError(f"{path}: thd at {corner} is "
-                              f"'{row.get('value')}'") from None
-        measure.finite_values(thd=values[corner])
+            values[corner] = math.nan
+        if not math.isfinite(values[corner]):
+            raise RecordError(f"{path}: {row} at {corner} is "
+                              f"'{line.get('value')}', not a number")
+    if not values:
+        raise RecordError(f"{path}: no line of row {row}")
+    return values
+
+
+def transistor_thd(spec, corners):
+    """THD row value in dB at each corner, from values.csv."""
+    values = row_values(spec, "thd", "dB")
     missing = [corner for corner in corners if corner not in values]
     if missing:
-        raise RecordError(f"{path}: no thd value at {', '.join(missing)}")
+        raise RecordError(f"{Path(spec) / 'values.csv'}: no thd value at "
+                          f"{', '.join(missing)}")
     return {corner: values[corner] for corner in corners}
 
 
-def transistor_sums(folder, inputs, weights):
+def transistor_sums(spec, inputs, weights):
     """OUT - VREF and SUM - VREF per vector, from the weighted_sum bench.
 
     The bench's own progress lines name the drives, which must match the
     first rows of the vector table.
     """
-    figures, text = bench_figures(folder, "weighted_sum", "tt")
+    figures, text = bench_figures(spec, "weighted_sum", "tt")
     numbers = sorted(int(match.group(1)) for match in
                      map(OUT_FIGURE.match, figures) if match)
     if not numbers:
-        raise RecordError(f"{folder}: the weighted_sum bench printed no "
+        raise RecordError(f"{spec}: the weighted_sum bench printed no "
                           "out_v figures")
     if numbers != list(range(len(numbers))):
-        raise RecordError(f"{folder}: out_v figures are not numbered "
+        raise RecordError(f"{spec}: out_v figures are not numbered "
                           f"0 to {len(numbers) - 1}")
     count = len(numbers)
     if count > len(inputs):
@@ -362,18 +373,18 @@ def transistor_sums(folder, inputs, weights):
     missing = [f"sum_v_{index}" for index in range(count)
                if f"sum_v_{index}" not in figures]
     if missing:
-        raise RecordError(f"{folder}: no figure {missing[0]}")
+        raise RecordError(f"{spec}: no figure {missing[0]}")
 
     # compare the logged drives with the table
     logged = {int(match.group(1)): match.groups()[1:]
               for match in DRIVE_LINE.finditer(text)}
     for index in range(count):
         if index not in logged:
-            raise RecordError(f"{folder}: no drive line for vector {index}")
+            raise RecordError(f"{spec}: no drive line for vector {index}")
         try:
             ran = np.array(" ".join(logged[index]).split(), dtype=float)
         except ValueError:
-            raise RecordError(f"{folder}: the drive line of vector {index} "
+            raise RecordError(f"{spec}: the drive line of vector {index} "
                               "holds a value that is not a number") from None
         expected = np.concatenate([inputs[index], weights[index]])
         if ran.size != expected.size or np.any(
@@ -495,16 +506,18 @@ def run_report(args):
         raise ValueError("no corners given")
 
     # read every input before the long tables
+    spec = Path(args.sim) / "spec"
     progress(f"reading the model at {', '.join(corners)} from {args.sim}")
-    models = {corner: corner_model(args.sim, corner) for corner in corners}
-    transistors = transistor_thd(args.sim, corners)
+    models = {corner: corner_model(spec, corner) for corner in corners}
+    transistors = transistor_thd(spec, corners)
     inputs, weights, _ = read_vectors(args.vectors)
     progress(f"read {len(inputs)} vectors from {args.vectors}")
     measured = summing = None
     if args.weighted:
         if "tt" not in models:
             raise RecordError("the transistor sums need the model at tt")
-        measured, summing = transistor_sums(args.weighted, inputs, weights)
+        measured, summing = transistor_sums(Path(args.weighted) / "spec",
+                                            inputs, weights)
         progress(f"read {len(measured)} transistor sums from {args.weighted}")
 
     # tabulate the model THD
