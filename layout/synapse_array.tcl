@@ -283,30 +283,30 @@ wire metal3 0.3 13.2 37.2 13.2 33.8
 stack 13.2 37.2 2 3
 stack 13.2 33.8 3 4
 
+# Place a one-finger device below the mirror rows with its left region on the
+# VDDS rail, drop its right region to a Metal4 bus and return that region's x
+proc rail_and_bus {cell x y l bus} {
+    place $cell $x $y 0
+    wire metal1 0.26 [region $x $l 1 0] $y [region $x $l 1 0] 41.35
+    set end [region $x $l 1 1]
+    stack $end $y 1 3
+    wire metal3 0.3 $end $y $end $bus
+    stack $end $bus 3 4
+    return $end
+}
+
 # Level shifter current sources, in a pocket of the VDDS well
 set y 37.0
 rect nwell 21.4 35.0 29.0 41.0
 foreach {x bus} {23.4 33.0 26.9 33.8} {
-    place $source_cell $x $y 0
+    lappend ends [rail_and_bus $source_cell $x $y 2 $bus]
     wire metal1 0.3 $x [gate_y $y 2 0] $x 31.7
     stack $x 31.7 1 2
-    wire metal1 0.26 [region $x 2 1 0] $y [region $x 2 1 0] 41.35
-    set drain [region $x 2 1 1]
-    stack $drain $y 1 3
-    wire metal3 0.3 $drain $y $drain $bus
-    stack $drain $bus 3 4
-    lappend ends $drain
 }
 
 # Weight followers, drain on VDDS
 foreach {x bus gate} {31.0 34.6 WP 33.6 35.4 WN} {
-    place $follower_cell $x $y 0
-    wire metal1 0.26 [region $x 1 1 0] $y [region $x 1 1 0] 41.35
-    set source [region $x 1 1 1]
-    stack $source $y 1 3
-    wire metal3 0.3 $source $y $source $bus
-    stack $source $bus 3 4
-    lappend ends $source
+    lappend ends [rail_and_bus $follower_cell $x $y 1 $bus]
     set label($gate) [list metal1 $x [gate_y $y 1.4 0]]
 }
 

@@ -110,26 +110,12 @@ def lub_bad_ties():
 
 # Metal layouts
 
-def wide_line(drawing, layer, width, space, run, length=3.0, side=0.16):
+def wide_line(drawing, layer, width, space, run, length=3.0, side=0.16,
+              start=1.0):
     drawing.ports()
     drawing.box(layer, 0, 0, width, length)
-    drawing.box(layer, width + space, 1, width + space + side, 1 + run)
-    return drawing
-
-
-def big_case(space):
-    drawing = Drawing()
-    drawing.ports()
-    drawing.box(METAL1, 0, 0, 10.5, 10.5)
-    drawing.box(METAL1, 10.5 + space, 0, 11 + space, 10.5)
-    return drawing
-
-
-def topmetal2_case(space):
-    drawing = Drawing()
-    drawing.ports()
-    drawing.box(TOPMETAL2, 0, 0, 5.5, 55)
-    drawing.box(TOPMETAL2, 5.5 + space, 0, 7.5 + space, 55)
+    drawing.box(layer, width + space, start, width + space + side,
+                start + run)
     return drawing
 
 
@@ -213,10 +199,14 @@ def main():
         "m1_run_0p9": wide_line(Drawing(), METAL1, 0.31, 0.21, 0.9),
         "m2_0p23": wide_line(Drawing(), METAL2, 0.40, 0.23, 1.1, side=0.2),
         "m2_0p25": wide_line(Drawing(), METAL2, 0.40, 0.25, 1.1, side=0.2),
-        "m1_big_0p59": big_case(0.59),
-        "m1_big_0p61": big_case(0.61),
-        "tm2_4p9": topmetal2_case(4.9),
-        "tm2_5p1": topmetal2_case(5.1),
+        "m1_big_0p59": wide_line(Drawing(), METAL1, 10.5, 0.59, 10.5,
+                                 length=10.5, side=0.5, start=0),
+        "m1_big_0p61": wide_line(Drawing(), METAL1, 10.5, 0.61, 10.5,
+                                 length=10.5, side=0.5, start=0),
+        "tm2_4p9": wide_line(Drawing(), TOPMETAL2, 5.5, 4.9, 55, length=55,
+                             side=2.0, start=0),
+        "tm2_5p1": wide_line(Drawing(), TOPMETAL2, 5.5, 5.1, 55, length=55,
+                             side=2.0, start=0),
         "two_forward": two_violations(reverse=False),
         "two_reverse": two_violations(reverse=True),
         "nocell": other_cell(),
