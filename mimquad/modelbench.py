@@ -30,6 +30,9 @@ INPUT_COMMON = 0.3
 WEIGHT_COMMON = 0.8
 RT_PROBE = "@n.xtia.xfb.xrt.nr1[r_dc]"
 
+# Leaf cells that signoff supplies in $SIGNOFF_NETLIST
+CELLS = ("synapse_array", "bias", "tia_ota", "tia_feedback")
+
 
 def progress(text):
     print(f"model: {text}", file=sys.stderr, flush=True)
@@ -63,6 +66,31 @@ def parents(text, defined):
     return "\n".join(kept)
 
 
+def deck_cells(netlist, sources):
+    """The parents that an own deck adds above the netlist's leaf cells.
+
+    sources pairs a project file with the parent that it must give. The
+    project's copies of the leaf cells are left out, so that the extracted
+    array of the netlist is the one simulated.
+    """
+    defined = subcircuits(Path(netlist).read_text())
+    missing = [cell for cell in CELLS if cell not in defined]
+    if missing:
+        raise RecordError(f"{netlist} has no subcircuit {', '.join(missing)}")
+    kept = []
+    for source, parent in sources:
+        text = parents((ROOT / source).read_text(), defined)
+        if parent not in subcircuits(text):
+            raise RecordError(f"{source} has no subcircuit {parent}")
+        kept.append(text)
+    return "\n".join(kept)
+
+
+def fixture(name):
+    """A fixture of benches/ with $ROOT written out, as signoff does."""
+    return (ROOT / "benches" / name).read_text().replace("$ROOT", str(ROOT))
+
+
 def points():
     """Input and weight of every DC run, the zero-input run first."""
     grid = [(x, w) for x, w in itertools.product(FIT_LEVELS, FIT_LEVELS)
@@ -71,16 +99,7 @@ def points():
 
 
 def write_deck(folder, header, netlist):
-    netlist_text = Path(netlist).read_text()
-    defined = subcircuits(netlist_text)
-    for cell in ("synapse_array", "bias", "tia_ota", "tia_feedback"):
-        if cell not in defined:
-            raise RecordError(f"{netlist} has no subcircuit {cell}")
-    wrapper = parents((ROOT / "spice/tia.spice").read_text(), defined)
-    if "tia" not in subcircuits(wrapper):
-        raise RecordError("spice/tia.spice has no subcircuit tia")
-    fixture = (ROOT / "benches/single.inc").read_text().replace(
-        "$ROOT", str(ROOT))
+    cells = deck_cells(netlist, [("spice/tia.spice", "tia")])
 
     runs = points()
     control = [f"let current = vector({len(runs)})",
@@ -111,8 +130,8 @@ def write_deck(folder, header, netlist):
         "* Model parameters of synapse 0 in the row",
         f".include {header}",
         f".include {netlist}",
-        wrapper,
-        fixture,
+        cells,
+        fixture("single.inc"),
         ".control",
         *control,
         ".endc",

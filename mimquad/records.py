@@ -14,13 +14,12 @@ import numpy as np  # noqa: E402
 
 from mimquad import RecordError, measure  # noqa: E402
 from mimquad.model import Synapse, read_figures  # noqa: E402
-from mimquad.modelbench import (ROOT, environment, parents,  # noqa: E402
-                                simulate, subcircuits)
+from mimquad.modelbench import (deck_cells, environment, fixture,  # noqa: E402
+                                simulate)
 from mimquad.post import Parser  # noqa: E402
 from mimquad.raw import gather, read_raw  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high", "ff_hot_wcs")
-CELLS = ("synapse_array", "bias", "tia_ota", "tia_feedback")
 SYNAPSES = 4
 FULL_SCALE = 0.1
 
@@ -118,21 +117,8 @@ def drive_names():
 
 
 def write_sum_deck(folder, header, netlist, inputs, weights):
-    netlist_text = Path(netlist).read_text()
-    defined = subcircuits(netlist_text)
-    missing = [cell for cell in CELLS if cell not in defined]
-    if missing:
-        raise RecordError(f"{netlist} has no subcircuit {', '.join(missing)}")
-
-    # keep only the parents that the netlist does not define
-    row = parents((ROOT / "spice/mimquad.spice").read_text(), defined)
-    tia = parents((ROOT / "spice/tia.spice").read_text(), defined)
-    if "mimquad" not in subcircuits(row):
-        raise RecordError("spice/mimquad.spice has no subcircuit mimquad")
-    if "tia" not in subcircuits(tia):
-        raise RecordError("spice/tia.spice has no subcircuit tia")
-    fixture = (ROOT / "benches/row.inc").read_text().replace(
-        "$ROOT", str(ROOT))
+    cells = deck_cells(netlist, [("spice/mimquad.spice", "mimquad"),
+                                 ("spice/tia.spice", "tia")])
 
     # run one op per vector and read the drives back
     count = len(inputs)
@@ -157,9 +143,8 @@ def write_sum_deck(folder, header, netlist, inputs, weights):
         "* Weighted sum of feature vectors through the row",
         f".include {header}",
         f".include {netlist}",
-        row,
-        tia,
-        fixture,
+        cells,
+        fixture("row.inc"),
         "xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 "
         "inp3 inn3 wp3 wn3 vref out mimquad",
         ".control",

@@ -12,7 +12,26 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+
+from make_cases import write_raw as write_plots  # noqa: E402
+
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def write_raw(path, columns, plotname="constants", points=None):
+    """Write one real plot as a binary raw file and return its path.
+
+    columns maps each name to its values, or to (kind, values) where the
+    reader checks the kind. points, when given, is the count that the
+    header claims.
+    """
+    path.parent.mkdir(parents=True, exist_ok=True)
+    plot = [(name, *(value if isinstance(value, tuple)
+                     else ("notype", value)))
+            for name, value in columns.items()]
+    write_plots(path, path.stem, [(plotname, plot)], claimed=points)
+    return path
 
 
 def generate(script, timeout):

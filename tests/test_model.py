@@ -8,7 +8,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, CommandRun
+from conftest import ROOT, CommandRun, write_raw
 from mimquad import RecordError
 from mimquad import modelbench
 from mimquad.model import (Synapse, fit_noise, fit_product, plan_gain,
@@ -22,23 +22,6 @@ LEVELS = (-0.06, -0.04, -0.02, 0.0, 0.02, 0.04, 0.06)
 def grid():
     points = np.array(list(itertools.product(LEVELS, LEVELS)))
     return points[:, 0], points[:, 1]
-
-
-def write_ascii_raw(path, vectors, points=None):
-    """Write real vectors as an ngspice ASCII raw file of one plot."""
-    names = list(vectors)
-    length = len(vectors[names[0]])
-    lines = ["Title: model test", "Date: none", "Plotname: constants",
-             "Flags: real", f"No. Variables: {len(names)}",
-             f"No. Points: {length if points is None else points}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\tnotype" for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(length):
-        for column, name in enumerate(names):
-            prefix = f" {point}" if column == 0 else ""
-            lines.append(f"{prefix}\t{vectors[name][point]:.12e}")
-    path.write_text("\n".join(lines) + "\n")
 
 
 # Model equations
@@ -159,24 +142,24 @@ def test_garbled_figure_fails():
 
 def test_dc_record_is_read(tmp_path):
     current = np.linspace(-1e-6, 1e-6, 5)
-    write_ascii_raw(tmp_path / "dc.raw",
-                    {"current": current, "rt": np.full(5, 53e3)})
+    write_raw(tmp_path / "dc.raw",
+              {"current": current, "rt": np.full(5, 53e3)})
     read, rt = modelbench.read_dc(tmp_path / "dc.raw", 5)
     assert read == pytest.approx(current)
     assert rt == pytest.approx(53e3)
 
 
 def test_short_dc_record_fails(tmp_path):
-    write_ascii_raw(tmp_path / "dc.raw",
-                    {"current": np.zeros(4), "rt": np.full(4, 53e3)})
+    write_raw(tmp_path / "dc.raw",
+              {"current": np.zeros(4), "rt": np.full(4, 53e3)})
     with pytest.raises(RecordError, match="4 currents, against 5 runs"):
         modelbench.read_dc(tmp_path / "dc.raw", 5)
 
 
 def test_truncated_dc_record_fails(tmp_path):
-    write_ascii_raw(tmp_path / "dc.raw",
-                    {"current": np.zeros(4), "rt": np.full(4, 53e3)},
-                    points=5)
+    write_raw(tmp_path / "dc.raw",
+              {"current": np.zeros(4), "rt": np.full(4, 53e3)},
+              points=5)
     with pytest.raises(RecordError, match="truncated"):
         modelbench.read_dc(tmp_path / "dc.raw", 5)
 
@@ -188,8 +171,8 @@ def test_missing_dc_record_fails(tmp_path):
 
 def test_noise_record_must_cover_the_band(tmp_path):
     freq = np.logspace(0, 3, 31)
-    write_ascii_raw(tmp_path / "noise.raw",
-                    {"frequency": freq, "onoise_spectrum": np.full(31, 1e-7)})
+    write_raw(tmp_path / "noise.raw",
+              {"frequency": freq, "onoise_spectrum": np.full(31, 1e-7)})
     with pytest.raises(RecordError, match="short of the stop"):
         modelbench.read_noise(tmp_path / "noise.raw", 53e3)
 

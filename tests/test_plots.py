@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from conftest import ROOT
+from conftest import ROOT, write_raw
 from mimquad.model import Synapse
 
 PNGS = ("transfer.png", "thd.png", "noise.png", "wakeup.png")
@@ -15,20 +15,6 @@ MODEL_CORNERS = ("tt", "ss_cold")
 WAKEUP_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
 SYNAPSE = Synapse(g=100e-6, a2=0.0, a3=-2.0, b2=0.0, b3=-0.8, ioff=3e-9,
                   sw=8e-24, sf=7.5e-20, rt=53e3)
-
-
-def write_raw(path, plotname, columns):
-    """Binary ngspice raw file of one real plot, the scale first."""
-    names = list(columns)
-    values = np.column_stack([columns[name][1] for name in names])
-    header = [f"Title: {path.stem}", "Date: none", f"Plotname: {plotname}",
-              "Flags: real", f"No. Variables: {len(names)}",
-              f"No. Points: {len(values)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{columns[name][0]}"
-               for index, name in enumerate(names)]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_bytes("\n".join(header + ["Binary:", ""]).encode()
-                     + values.astype("<f8").tobytes())
 
 
 def make_records(base):
@@ -45,9 +31,9 @@ def make_records(base):
 
         density = np.sqrt(SYNAPSE.noise_density(freq)) * SYNAPSE.rt
         write_raw(spec / "noise" / corner / "noise.raw",
-                  "Noise Spectral Density Curves",
                   {"frequency": ("frequency", freq),
-                   "onoise_spectrum": ("voltage-density", density)})
+                   "onoise_spectrum": ("voltage-density", density)},
+                  "Noise Spectral Density Curves")
         (spec / "noise" / corner / "run.log").write_text(
             f"rt = {SYNAPSE.rt:g}\nnoise plot noise1 at w0 = 0 V\n"
             "No. of Data Rows : 251\n")
@@ -57,11 +43,11 @@ def make_records(base):
     enable = np.where(time < 5e-6, 0.0, 1.2)
     rise = np.clip(time - 5e-6, 0, None) / 0.4e-6
     for final, corner in zip((0.22, 0.15, 0.16), WAKEUP_CORNERS):
-        write_raw(spec / "wakeup" / corner / "wakeup.raw", "Transient",
+        write_raw(spec / "wakeup" / corner / "wakeup.raw",
                   {"time": ("time", time),
                    "v(out)": ("voltage", 0.6 - final * np.expm1(-rise)),
                    "v(vref)": ("voltage", np.full_like(time, 0.6)),
-                   "v(en)": ("voltage", enable)})
+                   "v(en)": ("voltage", enable)}, "Transient")
 
     # write the thd and wakeup rows
     rows = ["row,where,value,unit,netlist"]
@@ -73,11 +59,9 @@ def make_records(base):
     inputs, weights = np.meshgrid(np.linspace(-0.1, 0.1, 21),
                                   [-0.1, -0.05, 0, 0.05, 0.1])
     currents = SYNAPSE.current(inputs, weights)
-    write_raw(transfer / "transfer" / "tt" / "transfer.raw", "constants",
-              {"yes": ("notype", np.ones(inputs.size)),
-               "input": ("notype", inputs.ravel()),
-               "weight": ("notype", weights.ravel()),
-               "current": ("notype", currents.ravel())})
+    write_raw(transfer / "transfer" / "tt" / "transfer.raw",
+              {"yes": np.ones(inputs.size), "input": inputs.ravel(),
+               "weight": weights.ravel(), "current": currents.ravel()})
     return spec, transfer
 
 

@@ -4,23 +4,22 @@ import csv
 import math
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import ROOT, write_raw
 from mimquad import RecordError
 from mimquad.model import Synapse
+from mimquad.modelbench import CELLS
 from mimquad.records import (CORNERS, distribution, main, millivolts,
                              model_thd, read_sum, read_vectors,
                              sum_errors_pct, worst)
 
-ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "tests" / "cases" / "make_ecg.py"
 
 TYPICAL = Synapse(g=104.7e-6, a2=0.0, a3=-2.16, b2=0.0, b3=-0.80,
                   ioff=3.6e-9, sw=7.8e-24, sf=7.5e-20, rt=52.95e3)
-CELLS = ("synapse_array", "bias", "tia_ota", "tia_feedback")
 
 VECTORS = [
     ([0.05, -0.02, 0.01, 0.0], [0.1, 0.03, -0.05, 0.02]),
@@ -139,22 +138,6 @@ def test_read_vectors_refuses(tmp_path, vectors, count, reason):
 
 # weighted-sum record
 
-def write_raw(path, vectors):
-    names = list(vectors)
-    points = len(vectors[names[0]])
-    lines = ["Title: weighted sum", "Plotname: const", "Flags: real",
-             f"No. Variables: {len(names)}", f"No. Points: {points}",
-             "Variables:"]
-    lines += [f"\t{index}\t{name}\tvoltage"
-              for index, name in enumerate(names)]
-    lines.append("Values:")
-    for point in range(points):
-        lines.append(f" {point}\t{vectors[names[0]][point]:.12e}")
-        lines += [f"\t{vectors[name][point]:.12e}" for name in names[1:]]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def record(vectors=VECTORS, out=None, drift=0.0):
     count = len(vectors)
     columns = {"row_out": out if out is not None else
@@ -187,8 +170,7 @@ def test_read_sum_refuses_short_record(tmp_path):
 
 def test_read_sum_refuses_truncated_raw(tmp_path):
     path = write_raw(tmp_path / "weighted_sum.raw", record())
-    text = path.read_text()
-    path.write_text(text[:text.rindex("e-") + 1])
+    path.write_bytes(path.read_bytes()[:-5])
     with pytest.raises(RecordError, match="truncated"):
         read_sum(path, *arrays())
 

@@ -172,11 +172,15 @@ def stack_cases(source, folder):
     say("two-plot transient records joined")
 
 
-def write_raw(path, title, plots):
-    """Write real plots in the binary raw format of ngspice."""
+def write_raw(path, title, plots, claimed=None):
+    """Write real plots in the binary raw format of ngspice.
+
+    claimed, when given, is the point count that each header states in
+    place of the true one.
+    """
     with open(path, "wb") as stream:
         for plotname, columns in plots:
-            points = len(columns[0][2])
+            points = len(columns[0][2]) if claimed is None else claimed
             lines = [f"Title: {title}", f"Plotname: {plotname}",
                      "Flags: real", f"No. Variables: {len(columns)}",
                      f"No. Points: {points}", "Variables:"]
