@@ -6,9 +6,8 @@ import sys
 from pathlib import Path
 
 import pytest
-from conftest import CommandRun
+from conftest import ROOT, CommandRun
 
-ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "rules.py"
 
 FIGURES = [
