@@ -1,6 +1,7 @@
 * Row fixture: sources and load
 
-* Synapse inputs x and weights w, differential, in volts
+* Synapse inputs x and weights w, differential, in volts, around their common modes
+.param icm=0.3 wcm=0.8
 .param x0=0 x1=0 x2=0 x3=0 w0=0 w1=0 w2=0 w3=0
 * Sine and AC drive on x0
 .param xamp=0 xfreq=1k xac=0
@@ -14,23 +15,23 @@ rref vref_s vref 10k
 ven en_s 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
 ren en_s en 1k
 
-* Inputs at 0.3 V and weights at 0.8 V common mode, each through 1 kOhm
-vinp0 inp0_s 0 dc {0.3+x0/2} ac {xac/2} sin({0.3+x0/2} {xamp/2} {xfreq})
-vinn0 inn0_s 0 dc {0.3-x0/2} ac {xac/2} 180 sin({0.3-x0/2} {-xamp/2} {xfreq})
-vinp1 inp1_s 0 {0.3+x1/2}
-vinn1 inn1_s 0 {0.3-x1/2}
-vinp2 inp2_s 0 {0.3+x2/2}
-vinn2 inn2_s 0 {0.3-x2/2}
-vinp3 inp3_s 0 {0.3+x3/2}
-vinn3 inn3_s 0 {0.3-x3/2}
-vwp0 wp0_s 0 {0.8+w0/2}
-vwn0 wn0_s 0 {0.8-w0/2}
-vwp1 wp1_s 0 {0.8+w1/2}
-vwn1 wn1_s 0 {0.8-w1/2}
-vwp2 wp2_s 0 {0.8+w2/2}
-vwn2 wn2_s 0 {0.8-w2/2}
-vwp3 wp3_s 0 {0.8+w3/2}
-vwn3 wn3_s 0 {0.8-w3/2}
+* Inputs and weights, each through 1 kOhm
+vinp0 inp0_s 0 dc {icm+x0/2} ac {xac/2} sin({icm+x0/2} {xamp/2} {xfreq})
+vinn0 inn0_s 0 dc {icm-x0/2} ac {xac/2} 180 sin({icm-x0/2} {-xamp/2} {xfreq})
+vinp1 inp1_s 0 {icm+x1/2}
+vinn1 inn1_s 0 {icm-x1/2}
+vinp2 inp2_s 0 {icm+x2/2}
+vinn2 inn2_s 0 {icm-x2/2}
+vinp3 inp3_s 0 {icm+x3/2}
+vinn3 inn3_s 0 {icm-x3/2}
+vwp0 wp0_s 0 {wcm+w0/2}
+vwn0 wn0_s 0 {wcm-w0/2}
+vwp1 wp1_s 0 {wcm+w1/2}
+vwn1 wn1_s 0 {wcm-w1/2}
+vwp2 wp2_s 0 {wcm+w2/2}
+vwn2 wn2_s 0 {wcm-w2/2}
+vwp3 wp3_s 0 {wcm+w3/2}
+vwn3 wn3_s 0 {wcm-w3/2}
 rinp0 inp0_s inp0 1k
 rinn0 inn0_s inn0 1k
 rinp1 inp1_s inp1 1k

@@ -1,6 +1,6 @@
 * One-synapse fixture: the bias, synapse 0 of the array and the TIA of the row
 
-.param x0=0 w0=0 enstart={vdd} tenable=1
+.param icm=0.3 wcm=0.8 x0=0 w0=0 enstart={vdd} tenable=1
 
 * Supply, reference behind 10 kOhm, enable with a 1 ns edge behind 1 kOhm
 vdd vdd 0 {vdd}
@@ -9,19 +9,19 @@ rref vref_s vref 10k
 ven en_s 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
 ren en_s en 1k
 
-* Input at 0.3 V and weight at 0.8 V common mode, each through 1 kOhm
-vinp0 inp0_s 0 dc {0.3+x0/2} ac 1
-vinn0 inn0_s 0 {0.3-x0/2}
-vwp0 wp0_s 0 {0.8+w0/2}
-vwn0 wn0_s 0 {0.8-w0/2}
+* Input and weight, each through 1 kOhm
+vinp0 inp0_s 0 dc {icm+x0/2} ac 1
+vinn0 inn0_s 0 {icm-x0/2}
+vwp0 wp0_s 0 {wcm+w0/2}
+vwn0 wn0_s 0 {wcm-w0/2}
 rinp0 inp0_s inp0 1k
 rinn0 inn0_s inn0 1k
 rwp0 wp0_s wp0 1k
 rwn0 wn0_s wn0 1k
 
 * Idle synapses at zero input and weight, each pin through 1 kOhm from shared sources
-vidlein idlein_s 0 0.3
-vidleweight idleweight_s 0 0.8
+vidlein idlein_s 0 {icm}
+vidleweight idleweight_s 0 {wcm}
 rinp1 idlein_s inp1 1k
 rinn1 idlein_s inn1 1k
 rinp2 idlein_s inp2 1k
