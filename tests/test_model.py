@@ -4,6 +4,7 @@ import itertools
 import os
 import subprocess
 import sys
+import tomllib
 
 import numpy as np
 import pytest
@@ -126,6 +127,16 @@ def test_figures_round_trip():
         assert getattr(rebuilt, name) == pytest.approx(value, rel=1e-9)
 
 
+def test_figures_are_printed_in_their_units():
+    printed = dict(g_ua_v2=104.0, a2_per_v=0.8, a3_per_v2=-2.2, b2_per_v=-0.5,
+                   b3_per_v2=-0.8, ioff_na=3.6, sw_pa2_hz=7.8, sf_pa2=7.5e4,
+                   rt_kohm=53.0)
+    assert KNOWN.figures() == pytest.approx(printed, rel=1e-12)
+    rebuilt = Synapse.from_figures(printed)
+    for name, value in KNOWN.__dict__.items():
+        assert getattr(rebuilt, name) == pytest.approx(value, rel=1e-12)
+
+
 def test_missing_figure_fails():
     figures = KNOWN.figures()
     del figures["a3_per_v2"]
@@ -175,6 +186,29 @@ def test_noise_record_must_cover_the_band(tmp_path):
               {"frequency": freq, "onoise_spectrum": np.full(31, 1e-7)})
     with pytest.raises(RecordError, match="short of the stop"):
         modelbench.read_noise(tmp_path / "noise.raw", 53e3)
+
+
+def test_noise_record_is_cut_to_the_band(tmp_path):
+    # sweep as the deck does, from below the band, and roll off outside it
+    freq = 10 ** (np.arange(-15, 251) / 50)
+    current = KNOWN.noise_density(freq)
+    outside = (freq < modelbench.NOISE_BAND[0]) | (
+        freq > modelbench.NOISE_BAND[1])
+    current[outside] /= 100
+    write_raw(tmp_path / "noise.raw",
+              {"frequency": ("frequency", freq),
+               "onoise_spectrum": ("voltage-density",
+                                   np.sqrt(current) * 53e3)},
+              "Noise Spectral Density Curves")
+
+    band, density = modelbench.read_noise(tmp_path / "noise.raw", 53e3)
+    assert band.size == 216
+    assert band[0] == 1.0 and band[-1] == pytest.approx(19952.62, rel=1e-6)
+    assert density == pytest.approx(KNOWN.noise_density(band), rel=1e-9)
+    fitted, error = fit_noise(band, density)
+    assert fitted["sw"] == pytest.approx(KNOWN.sw, rel=1e-6)
+    assert fitted["sf"] == pytest.approx(KNOWN.sf, rel=1e-6)
+    assert error < 1e-6
 
 
 def test_deck_keeps_only_the_parent_of_the_tia():
@@ -232,3 +266,17 @@ def test_bench_fit_reports_a_full_scale_miss():
     current[-3] *= 1.03
     _, checks = modelbench.fit(runs, current, 53e3, freq, density)
     assert checks["error_pct"] == pytest.approx(100 * 0.03 / 1.03, rel=1e-3)
+
+
+def test_model_offset_row_sees_the_fitted_offset():
+    rows = tomllib.loads((ROOT / "signoff/mimquad.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "model_offset")
+    assert row["figure"] == "model.ioff_na" and row["unit"] == "nA"
+
+    # fit a synapse whose offset is twice the row's bound
+    offset = Synapse(**{**KNOWN.__dict__, "ioff": 2 * row["max"] * 1e-9})
+    runs, current, freq, density = bench_records(offset)
+    synapse, _ = modelbench.fit(runs, current, 53e3, freq, density)
+    printed = synapse.figures()["ioff_na"]
+    assert printed == pytest.approx(2 * row["max"], rel=1e-9)
+    assert not row["min"] <= printed <= row["max"]
