@@ -12,9 +12,9 @@ from conftest import ROOT, write_raw
 from mimquad import RecordError
 from mimquad.model import Synapse
 from mimquad.modelbench import CELLS
-from mimquad.records import (CORNERS, distribution, main, millivolts,
-                             model_thd, read_sum, read_vectors,
-                             sum_errors_pct, worst)
+from mimquad.records import (AMPLITUDES, CORNERS, WEIGHTS, distribution,
+                             main, millivolts, model_thd, read_sum,
+                             read_vectors, sum_errors_pct, worst, worst_cell)
 
 GENERATOR = ROOT / "tests" / "cases" / "make_ecg.py"
 
@@ -77,6 +77,20 @@ def test_thd_refuses_zero_weight():
         model_thd(TYPICAL, 0.08, 0.0)
 
 
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_worst_cell_is_the_highest_thd(order):
+    # unequal cells, all negative as THD in dB is
+    values = -40.0 - 0.25 * np.arange(AMPLITUDES.size * WEIGHTS.size)
+    if order == "rising":
+        values = values[::-1]
+    table = values.reshape(AMPLITUDES.size, WEIGHTS.size)
+    corner = (-1, -1) if order == "rising" else (0, 0)
+    value, amplitude, weight = worst_cell(table)
+    assert value == -40.0
+    assert amplitude == AMPLITUDES[corner[0]]
+    assert weight == WEIGHTS[corner[1]]
+
+
 # weighted sum of the model
 
 def test_sum_without_error_terms_is_exact():
@@ -102,6 +116,13 @@ def test_worst_keeps_sign_in_either_order(values):
     expected = -3.0 if len(values) == 2 else -1.5
     assert worst(values) == expected
     assert distribution(values)["worst"] == expected
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_95th_percentile_is_of_magnitudes(sign):
+    errors = sign * np.arange(101) * 0.01
+    assert distribution(errors)["p95"] == pytest.approx(0.95)
+    assert distribution(errors[::-1])["p95"] == pytest.approx(0.95)
 
 
 # feature table
@@ -175,8 +196,9 @@ def test_read_sum_refuses_truncated_raw(tmp_path):
         read_sum(path, *arrays())
 
 
-def test_read_sum_refuses_other_drives(tmp_path):
-    path = write_raw(tmp_path / "weighted_sum.raw", record(drift=1e-4))
+@pytest.mark.parametrize("drift", [1e-4, -1e-4], ids=["high", "low"])
+def test_read_sum_refuses_other_drives(tmp_path, drift):
+    path = write_raw(tmp_path / "weighted_sum.raw", record(drift=drift))
     with pytest.raises(RecordError, match="vector 0 ran with drive_x0"):
         read_sum(path, *arrays())
 
@@ -345,12 +367,26 @@ def test_report_refuses_missing_thd(sims, tmp_path, capsys):
     assert code == 1 and "no thd value at ff_hot" in out, out
 
 
+@pytest.mark.parametrize("value", ["", "n/a", "-48.0 dB", "nan"])
+def test_report_refuses_unparsed_thd(sims, tmp_path, capsys, value):
+    values = sims[0] / "spec" / "values.csv"
+    text = values.read_text()
+    assert "thd,ss_hot,-48.0," in text
+    values.write_text(text.replace("thd,ss_hot,-48.0,",
+                                   f"thd,ss_hot,{value},"))
+    code, out = report(sims, tmp_path, capsys, ",".join(CORNERS))
+    assert code == 1, out
+    assert f"thd at ss_hot is '{value}', not a number" in out, out
+    assert not (tmp_path / "records" / "records.txt").exists()
+
+
 @pytest.mark.parametrize("old, new, reason", [
     ("sum_v_1 = -0.0005", "", "no figure sum_v_1"),
     ("out_v_0", "out_v_5", "not numbered"),
     ("records: vector 1 of 2", "records: vector 9 of 2",
      "no drive line for vector 1"),
     ("w = +100.000", "w = +90.000", "vector 0 ran with other inputs"),
+    ("x = +50.000", "x = +50.100", "vector 0 ran with other inputs"),
     ("out_v_1 = ", "out_v_1 = x", "holds no number"),
 ])
 def test_report_refuses_transistor_sums(sims, tmp_path, capsys, old, new,
