@@ -32,7 +32,7 @@ signoff: venv
 	done
 
 pytest: venv
-	$(PYTHON) -m pytest tests -v
+	$(PYTHON) -m pytest tests -q -rfEs
 
 pending:
 	@echo "Open items (signoff/pending):"
