@@ -19,16 +19,17 @@ XLS5 LSBIAS PB VDDS VDDS sg13_lv_pmos w=2u l=2u ng=1
 XLS6 LSBIAS PB VDDS VDDS sg13_lv_pmos w=2u l=2u ng=1
 XLS7 LSBIAS PB VDDS VDDS sg13_lv_pmos w=2u l=2u ng=1
 
-* Weight follower sinks on NB
-VWFDRAIN WFBIAS 0 0.33
-XWF0 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
-XWF1 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
-XWF2 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
-XWF3 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
-XWF4 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
-XWF5 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
-XWF6 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
-XWF7 WFBIAS NB 0 0 sg13_lv_nmos w=12u l=2u ng=6
+* Weight follower sources on PB
+* Their drains are held at 0.7 V only while enabled, as the level shifters' are
+VWFDRAIN WFBIAS 0 PULSE(0 0.7 2u 1n 1n 6u 40u)
+XWF0 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XWF1 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XWF2 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XWF3 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XWF4 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XWF5 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XWF6 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XWF7 WFBIAS PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
 
 * TIA sinks on NBT
 VTIADRAIN TIABIAS 0 0.6
@@ -62,32 +63,30 @@ XTIALOAD TIALOAD 0 0 rppd w=1u l=227u b=0
 XWIREVDDS VDDS 0 cparasitic c=50f
 XWIREVDDT VDDT 0 cparasitic c=50f
 XWIREPB PB 0 cparasitic c=50f
-XWIRENB NB 0 cparasitic c=50f
 XWIRENBT NBT 0 cparasitic c=50f
 XWIREENB ENB 0 cparasitic c=30f
 XWIREENBUF ENBUF 0 cparasitic c=30f
 
 .control
-save v(VDD) v(VDDS) v(VDDT) v(PB) v(NB) v(NBT) i(VSUPPLY) i(VLSDRAIN) i(VWFDRAIN) i(VTIADRAIN) i(VSYNLOAD) i(VTIALOAD)
+save v(VDD) v(VDDS) v(VDDT) v(PB) v(NBT) i(VSUPPLY) i(VLSDRAIN) i(VWFDRAIN) i(VTIADRAIN) i(VSYNLOAD) i(VTIALOAD)
 tran 1n 20u 0 2n
 
 * Measure unit-finger currents
 meas tran ipb avg i(VLSDRAIN) from=7u to=8u > /dev/null
-meas tran inb avg i(VWFDRAIN) from=7u to=8u > /dev/null
+meas tran iwf avg i(VWFDRAIN) from=7u to=8u > /dev/null
 meas tran inbt avg i(VTIADRAIN) from=7u to=8u > /dev/null
 let pb_unit_ua = ipb * 1e6 / 8
-let nb_unit_ua = -inb * 1e6 / 48
+let follower_unit_ua = iwf * 1e6 / 56
 let nbt_unit_ua = -inbt * 1e6 / 10
-print pb_unit_ua nb_unit_ua nbt_unit_ua
+print pb_unit_ua follower_unit_ua nbt_unit_ua
 
 * Measure settled levels
 meas tran vdd_v avg v(VDD) from=7u to=8u > /dev/null
 meas tran pb_v avg v(PB) from=7u to=8u > /dev/null
-meas tran nb_v avg v(NB) from=7u to=8u > /dev/null
 meas tran nbt_v avg v(NBT) from=7u to=8u > /dev/null
 meas tran vdds_v avg v(VDDS) from=7u to=8u > /dev/null
 meas tran vddt_v avg v(VDDT) from=7u to=8u > /dev/null
-print pb_v nb_v nbt_v vdds_v vddt_v
+print pb_v nbt_v vdds_v vddt_v
 
 * Measure block current
 * The currents that the headers pass on to the loads are taken off the supply current
@@ -95,8 +94,8 @@ meas tran isyn avg i(VSYNLOAD) from=7u to=8u > /dev/null
 meas tran ilsload avg i(VLSDRAIN) from=7u to=8u > /dev/null
 meas tran itia avg i(VTIALOAD) from=7u to=8u > /dev/null
 meas tran isupply avg i(VSUPPLY) from=7u to=8u > /dev/null
-let vdds_load_ua = (isyn + ilsload) * 1e6
-let block_ua = (-isupply - isyn - ilsload - itia) * 1e6
+let vdds_load_ua = (isyn + ilsload + iwf) * 1e6
+let block_ua = (-isupply - isyn - ilsload - iwf - itia) * 1e6
 print block_ua
 
 * Measure header drops
@@ -120,11 +119,9 @@ let outside = (abs(v(VDDT) - vddt_v) gt 0.01 * vddt_v) * window
 let wake_vddt_ns = (vecmax(time * outside) - 2.0005u) * 1e9
 let outside = (abs(v(PB) - pb_v) gt 0.01 * pb_v) * window
 let wake_pb_ns = (vecmax(time * outside) - 2.0005u) * 1e9
-let outside = (abs(v(NB) - nb_v) gt 0.01 * nb_v) * window
-let wake_nb_ns = (vecmax(time * outside) - 2.0005u) * 1e9
 let outside = (abs(v(NBT) - nbt_v) gt 0.01 * nbt_v) * window
 let wake_nbt_ns = (vecmax(time * outside) - 2.0005u) * 1e9
-print wake_vdds_ns wake_vddt_ns wake_pb_ns wake_nb_ns wake_nbt_ns
+print wake_vdds_ns wake_vddt_ns wake_pb_ns wake_nbt_ns
 .endc
 
 .end

@@ -7,11 +7,11 @@
 
 * Row built from the schematic synapse, because device currents and inner nodes
 * of the drawn array cannot be probed in its extraction
-xbias vdd 0 en vdds vddt pb nb nbt enbuf enb bias
-xsyn0 vdds 0 inp0 inn0 wp0 wn0 pb nb sum synapse
-xsyn1 vdds 0 inp1 inn1 wp1 wn1 pb nb sum synapse
-xsyn2 vdds 0 inp2 inn2 wp2 wn2 pb nb sum synapse
-xsyn3 vdds 0 inp3 inn3 wp3 wn3 pb nb sum synapse
+xbias vdd 0 en vdds vddt pb nbt enbuf enb bias
+xsyn0 vdds 0 inp0 inn0 wp0 wn0 pb sum synapse
+xsyn1 vdds 0 inp1 inn1 wp1 wn1 pb sum synapse
+xsyn2 vdds 0 inp2 inn2 wp2 wn2 pb sum synapse
+xsyn3 vdds 0 inp3 inn3 wp3 wn3 pb sum synapse
 xtia vdd vddt 0 vref sum out nbt enbuf enb tia
 .include $ROOT/benches/wires.inc
 
@@ -20,6 +20,7 @@ let quad_margin = vector(5)
 let overdrive_min = vector(5)
 let overdrive_max = vector(5)
 let follower_min = vector(5)
+let source_margin = vector(5)
 
 * Run zero input, then the four full-scale quadrants on every synapse
 let point = 0
@@ -52,21 +53,29 @@ foreach xin 0 0.1 0.1 -0.1 -0.1
   echo "point $&point: x = $xin V, w = $win V"
 
   * Print the row-level nodes
-  print v(vdds) v(vddt) v(pb) v(nb) v(nbt) v(sum) v(out) v(vref)
+  print v(vdds) v(vddt) v(pb) v(nbt) v(sum) v(out) v(vref)
 
   let margin = 1
   let odmin = 1
   let odmax = 0
   let fmin = 1
+  let smin = 1
   foreach k 0 1 2 3
     * Print the synapse nodes
     print v(xsyn{$k}.gp) v(xsyn{$k}.gn) v(xsyn{$k}.sp) v(xsyn{$k}.sn) v(xsyn{$k}.op) v(xsyn{$k}.on)
-    * Print the follower, level-shifter and sink currents
-    print @n.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids] @n.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids]
+    print v(xsyn{$k}.xfollow.ap) v(xsyn{$k}.xfollow.an)
+    * Print the follower, level-shifter and shunt currents
+    print @n.xsyn{$k}.xfollow.xfollowp.xmf4.nsg13_lv_nmos[ids] @n.xsyn{$k}.xfollow.xfollown.xmf4.nsg13_lv_nmos[ids]
     print @n.xsyn{$k}.xshift.xmfp.nsg13_lv_pmos[ids] @n.xsyn{$k}.xshift.xmfn.nsg13_lv_pmos[ids]
-    print @n.xsyn{$k}.xfollow.xmsp.nsg13_lv_nmos[ids] @n.xsyn{$k}.xfollow.xmsn.nsg13_lv_nmos[ids]
-    let fmin = min(fmin, @n.xsyn{$k}.xfollow.xmfp.nsg13_lv_nmos[ids])
-    let fmin = min(fmin, @n.xsyn{$k}.xfollow.xmfn.nsg13_lv_nmos[ids])
+    print @n.xsyn{$k}.xfollow.xshuntp.xms.nsg13_lv_nmos[ids] @n.xsyn{$k}.xfollow.xshuntn.xms.nsg13_lv_nmos[ids]
+    let fmin = min(fmin, @n.xsyn{$k}.xfollow.xfollowp.xmf4.nsg13_lv_nmos[ids])
+    let fmin = min(fmin, @n.xsyn{$k}.xfollow.xfollown.xmf4.nsg13_lv_nmos[ids])
+    * Margin of the follower stack's top device and of its source over saturation
+    foreach side p n
+      let top_q = @n.xsyn{$k}.xfollow.xfollow{$side}.xmf1.nsg13_lv_nmos[vds] - @n.xsyn{$k}.xfollow.xfollow{$side}.xmf1.nsg13_lv_nmos[vdss]
+      let source_q = abs(@n.xsyn{$k}.xfollow.xfollow{$side}.xmb.nsg13_lv_pmos[vds]) - abs(@n.xsyn{$k}.xfollow.xfollow{$side}.xmb.nsg13_lv_pmos[vdss])
+      let smin = min(smin, min(top_q, source_q))
+    end
     foreach m 1 2 3 4
       * Print each quad device: current, overdrive, margin of VDS over its saturation voltage
       let ids_q = @n.xsyn{$k}.xquad.xm{$m}.nsg13_lv_nmos[ids]
@@ -82,6 +91,7 @@ foreach xin 0 0.1 0.1 -0.1 -0.1
   let overdrive_min[point] = odmin
   let overdrive_max[point] = odmax
   let follower_min[point] = fmin
+  let source_margin[point] = smin
   let point = point + 1
 end
 
@@ -91,6 +101,7 @@ let overdrive_low_v = overdrive_min[0]
 let overdrive_high_v = overdrive_max[0]
 let follower_min_ua = follower_min[0] * 1e6
 let follower_full_scale_ua = vecmin(follower_min) * 1e6
-print quad_margin_mv overdrive_low_v overdrive_high_v follower_min_ua follower_full_scale_ua
+let follower_margin_mv = vecmin(source_margin) * 1000
+print quad_margin_mv overdrive_low_v overdrive_high_v follower_min_ua follower_full_scale_ua follower_margin_mv
 .endc
 .end

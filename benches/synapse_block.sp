@@ -5,11 +5,9 @@
 .param xin=0 win=0
 vdd vdds 0 {vdd}
 
-* Stand-ins for the bias lines: unit-finger diodes fed by ideal currents
+* Stand-in for the bias line: a unit-finger diode fed by an ideal current
 ipb pb 0 2u
 xpb pb pb vdds vdds sg13_lv_pmos w=4u l=2u ng=2
-inb vdds nb 2u
-xnb nb nb 0 0 sg13_lv_nmos w=2u l=2u ng=1
 
 * Inputs and weights through 1 kOhm
 vinp inp_s 0 {0.3 + xin/2}
@@ -24,14 +22,14 @@ rwn wn_s wn 1k
 * Summing node held at the TIA's virtual ground
 vsum sum 0 {vdd/2}
 
-xdut vdds 0 inp inn wp wn pb nb sum synapse
+xdut vdds 0 inp inn wp wn pb sum synapse
 
 .control
 op
 let iout = -i(vsum)
 print iout
 print v(xdut.gp) v(xdut.gn) v(xdut.sp) v(xdut.sn) v(xdut.op) v(xdut.on)
-print @n.xdut.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xfollow.xmfp.nsg13_lv_nmos[ids] @n.xdut.xfollow.xmsp.nsg13_lv_nmos[ids]
+print @n.xdut.xquad.xm1.nsg13_lv_nmos[ids] @n.xdut.xfollow.xfollowp.xmf4.nsg13_lv_nmos[ids] @n.xdut.xfollow.xshuntp.xms.nsg13_lv_nmos[ids]
 alterparam xin=0.1
 alterparam win=0.1
 reset

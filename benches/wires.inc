@@ -1,5 +1,5 @@
 * Estimated wire loads of the row, for benches that compose it from its blocks
-* VDDS, PB and NB are drawn through the array, which carries their loads.
+* VDDS and PB are drawn through the array, which carries their loads.
 
 xcsum sum 0 cparasitic c=20f
 xcnbt nbt 0 cparasitic c=10f

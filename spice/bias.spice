@@ -1,6 +1,6 @@
 * Bias and power-down block
 
-.subckt bias VDD VSS EN VDDS VDDT PB NB NBT ENBUF ENB
+.subckt bias VDD VSS EN VDDS VDDT PB NBT ENBUF ENB
 
 * Enable buffer
 * W/L 0.1 because this is the only device across the supply with EN low (3 nA at ff_hot)
@@ -28,10 +28,8 @@ XMID2 STACK DIVIDER VSS VSS sg13_lv_nmos w=0.95u l=10u ng=1
 * It carries no DC current and its n-well goes to VDD because PB does.
 XLINK PB ENB DIVIDER VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
-* NB and NBT lines
-* Two-finger copies of PB give 2 uA into one-finger diodes
-XNBCOPY NB PB VDDS VDDS sg13_lv_pmos w=4u l=2u ng=2
-XNBDIODE NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
+* NBT line
+* A two-finger copy of PB gives 2 uA into a one-finger diode
 XNBTCOPY NBT PB VDDS VDDS sg13_lv_pmos w=4u l=2u ng=2
 XNBTDIODE NBT NBT VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
@@ -39,7 +37,6 @@ XNBTDIODE NBT NBT VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 * Sized to hold PB within 80 mV of VDD while the wells on VDDS ramp up and lift it
 XPBUP PB ENBUF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * Carry only leakage
-XNBDOWN NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XNBTDOWN NBT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 .ends bias

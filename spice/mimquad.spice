@@ -5,10 +5,10 @@
 .include tia.spice
 
 .subckt mimquad VDD VSS EN INP0 INN0 WP0 WN0 INP1 INN1 WP1 WN1 INP2 INN2 WP2 WN2 INP3 INN3 WP3 WN3 VREF OUT
-XBIAS VDD VSS EN VDDS VDDT PB NB NBT ENBUF ENB bias
+XBIAS VDD VSS EN VDDS VDDT PB NBT ENBUF ENB bias
 
 * The four synapse outputs join on SUM here, at the TIA
-XARRAY VDDS VSS PB NB INP0 INN0 WP0 WN0 SUM INP1 INN1 WP1 WN1 SUM
+XARRAY VDDS VSS PB INP0 INN0 WP0 WN0 SUM INP1 INN1 WP1 WN1 SUM
 + INP2 INN2 WP2 WN2 SUM INP3 INN3 WP3 WN3 SUM synapse_array
 
 XTIA VDD VDDT VSS VREF SUM OUT NBT ENBUF ENB tia

@@ -1,11 +1,32 @@
 * Weight source followers
 
-.subckt wfollow VDDS VSS WP WN SP SN NB
-* NMOS followers, W/L 1.4: VGS near 0.47 V with body effect puts SP near 0.33 V
-* At tt they carry 8.8 uA, not 7 uA, because the smaller quad takes 3.4 uA from each sink
-XMFP VDDS WP SP VSS sg13_lv_nmos w=1.4u l=1u ng=1
-XMFN VDDS WN SN VSS sg13_lv_nmos w=1.4u l=1u ng=1
-* Sinks, six unit fingers of NB (12 uA): follower bias plus two quad currents
-XMSP SP NB VSS VSS sg13_lv_nmos w=12u l=2u ng=6
-XMSN SN NB VSS VSS sg13_lv_nmos w=12u l=2u ng=6
+* Flipped voltage follower: the follower's current is fixed by its PMOS source, and the NMOS shunt
+* takes the follower's bias plus whatever the quad draws from the node, by local feedback. A fixed
+* sink left the quad's common-mode and full-scale current to the follower, which fell to 1.7 uA
+* at ss, 0 C with the inputs 25 mV high and the weights 25 mV low.
+.subckt wfollow VDDS VSS WP WN SP SN PB
+XFOLLOWP VDDS VSS WP SP AP PB fvf_follower
+XSHUNTP SP AP VSS fvf_shunt
+XFOLLOWN VDDS VSS WN SN AN PB fvf_follower
+XSHUNTN SN AN VSS fvf_shunt
 .ends wfollow
+
+* Follower and its source
+* The two are a subcircuit of their own, and the shunt another, so that a testbench can open the
+* loop between them.
+.subckt fvf_follower VDDS VSS W S A PB
+* Four 3.92 um / 1 um devices in series: W/L 0.98 sets the quad's overdrive, and the short
+* fingers give the least spread of it over corners; 16 um^2 of gate for 1 mV of weight offset
+XMF1 A W F1 VSS sg13_lv_nmos w=3.92u l=1u ng=1
+XMF2 F1 W F2 VSS sg13_lv_nmos w=3.92u l=1u ng=1
+XMF3 F2 W F3 VSS sg13_lv_nmos w=3.92u l=1u ng=1
+XMF4 F3 W S VSS sg13_lv_nmos w=3.92u l=1u ng=1
+* Seven unit fingers of PB: 7 uA at tt, 4.1 uA at ss, 85 C, above the 3.5 uA floor
+XMB A PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+.ends fvf_follower
+
+.subckt fvf_shunt S A VSS
+* W/L 0.25 puts A near 0.7 V, which leaves the follower and the source 0.22 V or more; the 16 um^2
+* of gate is the loop's dominant pole
+XMS S A VSS VSS sg13_lv_nmos w=2u l=8u ng=1
+.ends fvf_shunt
