@@ -5,7 +5,7 @@ VSUPPLY VDD 0 {vdd}
 VENABLE ENSRC 0 PULSE(0 {vdd} 2u 1n 1n 6u 40u)
 RENABLE ENSRC EN 1k
 
-XBIAS VDD 0 EN VDDS VDDT PB NB NBT ENBUF ENB bias
+XBIAS VDD 0 EN VDDS VDDT PB NB NBT ENBUF ENB WAKE WAKEB bias
 
 * Level shifter sources on PB
 * Their drains are held at 0.66 V only while enabled, because a drain held up with VDDS off would forward-bias the n-well
@@ -66,6 +66,8 @@ XWIRENB NB 0 cparasitic c=50f
 XWIRENBT NBT 0 cparasitic c=50f
 XWIREENB ENB 0 cparasitic c=30f
 XWIREENBUF ENBUF 0 cparasitic c=30f
+XWIREWAKE WAKE 0 cparasitic c=30f
+XWIREWAKEB WAKEB 0 cparasitic c=30f
 
 .control
 save v(VDD) v(VDDS) v(VDDT) v(PB) v(NB) v(NBT) i(VSUPPLY) i(VLSDRAIN) i(VWFDRAIN) i(VTIADRAIN) i(VSYNLOAD) i(VTIALOAD)

@@ -7,12 +7,12 @@
 
 * Row built from the schematic synapse, because device currents and inner nodes
 * of the drawn array cannot be probed in its extraction
-xbias vdd 0 en vdds vddt pb nb nbt enbuf enb bias
+xbias vdd 0 en vdds vddt pb nb nbt enbuf enb wake wakeb bias
 xsyn0 vdds 0 inp0 inn0 wp0 wn0 pb nb sum synapse
 xsyn1 vdds 0 inp1 inn1 wp1 wn1 pb nb sum synapse
 xsyn2 vdds 0 inp2 inn2 wp2 wn2 pb nb sum synapse
 xsyn3 vdds 0 inp3 inn3 wp3 wn3 pb nb sum synapse
-xtia vdd vddt 0 vref sum out nbt enbuf enb tia
+xtia vdd vddt 0 vref sum out nbt enbuf enb wake wakeb tia
 .include $ROOT/benches/wires.inc
 
 .control

@@ -40,10 +40,10 @@ cload out 0 2p
 rload out vref 100k
 
 * Synapse 0 feeds SUM; the idle synapses feed the reference node, so their currents stay out of RT
-xbias vdd 0 en vdds vddt pb nb nbt enbuf enb bias
+xbias vdd 0 en vdds vddt pb nb nbt enbuf enb wake wakeb bias
 xarray vdds 0 pb nb inp0 inn0 wp0 wn0 sum inp1 inn1 wp1 wn1 vref
 + inp2 inn2 wp2 wn2 vref inp3 inn3 wp3 wn3 vref synapse_array
-xtia vdd vddt 0 vref sum out nbt enbuf enb tia
+xtia vdd vddt 0 vref sum out nbt enbuf enb wake wakeb tia
 
 * Estimated wire loads as in the row
 .include $ROOT/benches/wires.inc

@@ -25,11 +25,11 @@ rwp wp_s wp 1k
 rwn wn_s wn 1k
 
 * The row as in mimquad, with the loop opened at the amplifier's output
-xbias vdd 0 en vdds vddt pb nb nbt enbuf enb bias
+xbias vdd 0 en vdds vddt pb nb nbt enbuf enb wake wakeb bias
 xarray vdds 0 pb nb inp inn wp wn sum inp inn wp wn sum
 + inp inn wp wn sum inp inn wp wn sum synapse_array
-xota vdd vddt 0 vref sum amplifier nbt enbuf tia_ota
-xfeedback vdd 0 sum out enbuf enb tia_feedback
+xota vdd vddt 0 vref sum amplifier nbt enbuf wake tia_ota
+xfeedback vdd 0 sum out vref enbuf enb wake wakeb tia_feedback
 
 * Estimated wire loads as in the row
 .include $ROOT/benches/wires.inc

@@ -12,6 +12,10 @@ Rref vref_source vref 10k noisy=0
 Venbuf enbuf 0 dc {vdd} pulse(0 {vdd} 10u 1n 1n 1 2)
 Venb enb 0 dc 0 pulse({vdd} 0 10u 1n 1n 1 2)
 
+* Wake-up bypass and sink off
+Vwake wake 0 0
+Vwakeb wakeb 0 {vdd}
+
 * TIA header
 XHEADER vddt_header enb vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 Vsense vddt_header vddt 0
@@ -26,7 +30,7 @@ Iin 0 sum dc 0 ac 1 pulse(0 4u 10u 1n 1n 15u 100u)
 Csum sum 0 1.5p
 
 * Device and load
-XDUT vdd vddt 0 vref sum out nbt enbuf enb tia
+XDUT vdd vddt 0 vref sum out nbt enbuf enb wake wakeb tia
 Cload out 0 2p
 Rload out vref 100k noisy=0
 

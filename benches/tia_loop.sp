@@ -10,6 +10,9 @@ Rref vref_source vref 10k
 * Enable and TIA header
 Venbuf enbuf 0 {vdd}
 Venb enb 0 0
+* Wake-up bypass and sink off
+Vwake wake 0 0
+Vwakeb wakeb 0 {vdd}
 XHEADER vddt enb vdd vdd sg13_lv_pmos w=20u l=1u ng=2
 
 * NBT from one unit finger
@@ -21,8 +24,8 @@ Iin 0 sum dc 0
 Csum sum 0 1.5p
 
 * Amplifier, feedback network and load
-XOTA vdd vddt 0 vref sum amplifier nbt enbuf tia_ota
-XFEEDBACK vdd 0 sum out enbuf enb tia_feedback
+XOTA vdd vddt 0 vref sum amplifier nbt enbuf wake tia_ota
+XFEEDBACK vdd 0 sum out vref enbuf enb wake wakeb tia_feedback
 Cload out 0 2p
 Rload out vref 100k
 

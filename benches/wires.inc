@@ -6,3 +6,5 @@ xcnbt nbt 0 cparasitic c=10f
 xcvddt vddt 0 cparasitic c=10f
 xcenbuf enbuf 0 cparasitic c=10f
 xcenb enb 0 cparasitic c=10f
+xcwake wake 0 cparasitic c=10f
+xcwakeb wakeb 0 cparasitic c=10f

@@ -1,6 +1,6 @@
 * Bias and power-down block
 
-.subckt bias VDD VSS EN VDDS VDDT PB NB NBT ENBUF ENB
+.subckt bias VDD VSS EN VDDS VDDT PB NB NBT ENBUF ENB WAKE WAKEB
 
 * Enable buffer
 * W/L 0.1 because this is the only device across the supply with EN low (3 nA at ff_hot)
@@ -41,5 +41,25 @@ XPBUP PB ENBUF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * Carry only leakage
 XNBDOWN NB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 XNBTDOWN NBT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* Wake-up delay
+* DLY crosses VDDS / 2 0.85 us after the enable edge at tt and 0.7 to 1.05 us over the corners.
+* The delay is an RC, because a copy of PB spread it 2.8 to 1 between ss, 85 C and ff, 0 C,
+* where the synapses' NMOS mirrors charge only 2 to 1 apart.
+XDLYR VDDS DLY VSS rppd w=0.5u l=1300u b=0 $ 680 kOhm; with XCDLY it takes the least area for the 1.3 us RC
+XCDLY DLY VSS cap_cmim w=36u l=36u $ 1.9 pF
+XDLYRESET DLY ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ empties XCDLY within 0.1 us; smallest, as its gate leaks from ENB in power-down
+XDLYINVP DLYB DLY VDDS VDDS sg13_lv_pmos w=1.5u l=0.5u ng=1 $ three times XDLYINVN for a threshold near VDDS / 2
+XDLYINVN DLYB DLY VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* Wake window
+* WAKE is high from the enable edge until DLY trips. These gates run from VDDS, so they draw nothing
+* in power-down, where WAKE and WAKEB both rest near 0 V.
+XWAKEP1 WAKEB ENBUF VDDS VDDS sg13_lv_pmos w=0.5u l=0.5u ng=1 $ NAND of ENBUF and DLYB, small, as it drives only XBYP and one inverter
+XWAKEP2 WAKEB DLYB VDDS VDDS sg13_lv_pmos w=0.5u l=0.5u ng=1
+XWAKEN1 WAKEB DLYB WAKESTACK VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XWAKEN2 WAKESTACK ENBUF VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
+XWAKEINVP WAKE WAKEB VDDS VDDS sg13_lv_pmos w=1u l=0.5u ng=1 $ drives XBYN and XSWW
+XWAKEINVN WAKE WAKEB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 .ends bias

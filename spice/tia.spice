@@ -1,6 +1,6 @@
 * Summing transimpedance amplifier
 
-.subckt tia_ota VDD VDDT VSS INP INN OUT NBT ENBUF
+.subckt tia_ota VDD VDDT VSS INP INN OUT NBT ENBUF WAKE
 * Every n-well goes to VDD, because VDDT collapses in power-down while OUT stays at VREF.
 
 * First stage
@@ -18,6 +18,11 @@ XM6 OUT NBT VSS VSS sg13_lv_nmos w=14u l=2u ng=7 $ seven NBT fingers, 16 uA, sti
 * Holds X at VDDT while the enable is low, so the output PMOS stays off as VDDT rises ahead of NBT
 XMH X ENBUF VDDT VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
+* Wake-up sink
+* Adds to XM6 while WAKE is high, because the synapses' surplus reaches 14 uA at ss, 0 C, where XM6 carries 10 uA.
+XM6W OUT NBT SINKW VSS sg13_lv_nmos w=8u l=1u ng=2 $ 6 to 14 uA through XSWW; L = 1 um keeps its load on NBT, which comes up late, small
+XSWW SINKW WAKE VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ narrow, as the pair leaks 5 nA from OUT in power-down
+
 * Miller compensation
 * The zero sits well below crossover, so the loop crosses on the output stage with the zero's lead.
 * Crossover then grows with the square of the bias current, which peaks at ff, 0 C, 1.26 V.
@@ -31,7 +36,7 @@ XWINN INN VSS cparasitic c=10f
 XWOUT OUT VSS cparasitic c=10f
 .ends tia_ota
 
-.subckt tia_feedback VDD VSS SUM OUT ENBUF ENB
+.subckt tia_feedback VDD VSS SUM OUT VREF ENBUF ENB WAKE WAKEB
 XRT OUT FB VSS rppd w=0.5u l=104u b=0 $ RT, 53 kOhm at tt, set by l alone for a largest full-scale swing of 0.27 V (ff, 0 C, 1.26 V)
 XCF OUT FB cap_cmim w=24u l=24u $ 0.86 pF, feedback corner near 3.5 MHz
 
@@ -40,11 +45,22 @@ XCF OUT FB cap_cmim w=24u l=24u $ 0.86 pF, feedback corner near 3.5 MHz
 XSN FB ENBUF SUM VSS sg13_lv_nmos w=16u l=0.4u ng=2 $ under 500 Ohm at ss, 1.14 V; L above minimum for leakage
 XSP FB ENB SUM VDD sg13_lv_pmos w=8u l=0.4u ng=1 $ half of XSN, since it adds little at mid-rail
 
+* Wake-up bypass across RT
+* While the synapses' NMOS mirrors charge, their surplus current flows through here into the
+* output stage, which holds OUT at VREF as a follower. Both ends sit at VREF in power-down, so
+* the bypass leaks nothing there although WAKEB then rests near 0 V.
+XBYN FB WAKE OUT VSS sg13_lv_nmos w=4u l=0.13u ng=1 $ with XBYP 0.5 to 4.8 kOhm at mid-rail, so 14 uA moves OUT by tens of mV
+XBYP FB WAKEB OUT VDD sg13_lv_pmos w=8u l=0.13u ng=1 $ twice XBYN for the weaker PMOS
+
+* Power-down clamp
+XCLN OUT ENB VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ 6 kOhm at ff_hot holds OUT within 1 mV of VREF against 120 nA of output stage leakage; small, as its gate leaks from ENB
+XCLP OUT ENBUF VREF VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ keeps the clamp under 0.1 MOhm at ss, 1.14 V, where XCLN has little gate drive
+
 * Estimated wire load
 XWFB FB VSS cparasitic c=5f
 .ends tia_feedback
 
-.subckt tia VDD VDDT VSS VREF SUM OUT NBT ENBUF ENB
-XOTA VDD VDDT VSS VREF SUM OUT NBT ENBUF tia_ota
-XFB VDD VSS SUM OUT ENBUF ENB tia_feedback
+.subckt tia VDD VDDT VSS VREF SUM OUT NBT ENBUF ENB WAKE WAKEB
+XOTA VDD VDDT VSS VREF SUM OUT NBT ENBUF WAKE tia_ota
+XFB VDD VSS SUM OUT VREF ENBUF ENB WAKE WAKEB tia_feedback
 .ends tia
