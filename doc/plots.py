@@ -2,7 +2,7 @@
 
 doc/plots.py draws doc/transfer.png, doc/thd.png, doc/noise.png and
 doc/wakeup.png from two runs: the spec folder of a sign-off run of
-signoff/mimquad.toml (the model, noise and wakeup benches per corner, and
+signoff/mimquad.toml (the model, noise and excursion benches per corner, and
 values.csv) and the spec folder of a run of the transfer bench of
 benches/records.toml. Each PNG names this script and the runs in its
 metadata.
@@ -29,7 +29,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mimquad import RecordError, measure  # noqa: E402
-from mimquad.post import log_figure, scale_of, window_mean  # noqa: E402
+from mimquad.post import log_figure, scale_of  # noqa: E402
 from mimquad.raw import read_raw, select  # noqa: E402
 from mimquad.records import (SINE_FREQ, corner_model, model_thd,  # noqa: E402
                              read_text, row_values)
@@ -48,11 +48,13 @@ THD_AMPLITUDES = np.arange(2, 21) * 0.005
 THD_SPEC_AMPLITUDE = 0.08
 THD_LIMIT_DB = -30
 
-# Wake-up records and the settling band of the wakeup row
-WAKEUP_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
-SETTLE_BAND = 0.01
-FINAL_WINDOW = 2e-6
-WAKEUP_SPAN = (-1, 10)
+# Wake-up records of the excursion bench and the limit of its row
+EXCURSION_RUNS = {"positive_100k": "+, 100 kOhm", "positive_2p": "+, 2 pF",
+                  "negative_100k": "-, 100 kOhm", "negative_2p": "-, 2 pF"}
+EXCURSION_LIMIT = 0.3
+EXCURSION_TOLERANCE = 1e-3
+WAKE_NAMES = ("first wake", "after sleep")
+WAKEUP_SPAN = (-0.5, 4)
 NOISE_LINE = re.compile(r"^noise plot \S+ at w0 = (\S+) V", re.MULTILINE)
 
 
@@ -136,23 +138,65 @@ def read_noise(spec, corner):
     return freq, density
 
 
-def read_wakeup(spec, corner):
-    """OUT - VREF after the enable edge, and its final value."""
-    path = run_folder(spec, "wakeup", corner) / "wakeup.raw"
-    plot = select(read_raw(path), "v(out)", "v(vref)", "v(en)")
-    time = scale_of(plot, "time")
-    swing = plot.vector("v(out)").real - plot.vector("v(vref)").real
-    enable = plot.vector("v(en)").real
+def crossings(time, signal, level):
+    """Times where signal crosses level, rising and falling, in order."""
+    above = signal >= level
+    edges = []
+    for index in np.flatnonzero(above[:-1] != above[1:]):
+        fraction = ((level - signal[index])
+                    / (signal[index + 1] - signal[index]))
+        edges.append((time[index] + fraction * (time[index + 1]
+                                                  - time[index]),
+                      bool(above[index + 1])))
+    return edges
 
-    # take the edge at half the enable swing, which is VDD / 2
-    edge = measure.edge_time(time, enable, (enable.min() + enable.max()) / 2)
-    window = time >= time[-1] - FINAL_WINDOW
-    if np.count_nonzero(window) < 2 or edge >= time[-1] - FINAL_WINDOW:
-        raise RecordError(f"{path}: the record ends too soon after the edge")
-    final = window_mean(time[window], swing[window])
-    say(f"read {shown(path)}: edge at {edge * 1e6:.4g} us, final "
-        f"{final * 1e3:.4g} mV")
-    return time - edge, swing, final
+
+def wake_windows(path, time, enable):
+    """Start and end of each stretch with the enable high."""
+    edges = crossings(time, enable, (enable.min() + enable.max()) / 2)
+    windows = []
+    for number, (start, rising) in enumerate(edges):
+        if not rising:
+            continue
+        ends = [when for when, up in edges[number + 1:] if not up]
+        windows.append((start, ends[0] if ends else time[-1]))
+    if len(windows) != len(WAKE_NAMES):
+        raise RecordError(f"{path}: {len(windows)} rising enable edges, "
+                          f"not {len(WAKE_NAMES)}")
+    return windows
+
+
+def read_excursion(spec, corner):
+    """Worst rise and worst dip of OUT - VREF after an enable edge.
+
+    Each is a dict with the time after its edge, OUT - VREF, its extreme
+    and a label naming the run and the wake.
+    """
+    folder = run_folder(spec, "excursion", corner)
+    rise = dip = None
+    for run, label in EXCURSION_RUNS.items():
+        path = folder / f"excursion_{run}.raw"
+        plot = select(read_raw(path), "v(out)", "v(vref)", "v(en)")
+        time = scale_of(plot, "time")
+        swing = measure.finite_samples(
+            "OUT - VREF", plot.vector("v(out)").real
+            - plot.vector("v(vref)").real)
+        enable = plot.vector("v(en)").real
+        for name, (start, end) in zip(WAKE_NAMES,
+                                      wake_windows(path, time, enable)):
+            inside = (time >= start) & (time <= end)
+            if np.count_nonzero(inside) < 2:
+                raise RecordError(f"{path}: no samples after the edge at "
+                                  f"{start * 1e6:.4g} us")
+            record = {"time": time[inside] - start, "swing": swing[inside],
+                      "label": f"{corner}, {label}, {name}"}
+            high, low = swing[inside].max(), swing[inside].min()
+            if rise is None or high > rise["extreme"]:
+                rise = dict(record, extreme=high)
+            if dip is None or low < dip["extreme"]:
+                dip = dict(record, extreme=low)
+        say(f"read {shown(path)}: {len(WAKE_NAMES)} wakes")
+    return rise, dip
 
 
 # Draw the figures
@@ -246,40 +290,30 @@ def draw_noise(spectra, models):
     return figure
 
 
-def draw_wakeup(records, settle):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True,
-                                          height_ratios=(3, 2))
-    visible = []
-    for colour, (corner, (time, swing, final)) in zip(cycle(COLOURS),
-                                                      records.items()):
-        visible.append(swing[(time >= WAKEUP_SPAN[0] * 1e-6)
-                             & (time <= WAKEUP_SPAN[1] * 1e-6)])
-        label = f"{corner}, settled at {settle[corner]:.3g} us"
-        upper.plot(time * 1e6, swing * 1e3, color=colour, label=label)
-        lower.plot(time * 1e6, (swing - final) / abs(final) * 100,
-                   color=colour)
-        lower.axvline(settle[corner], color=colour, linestyle=":",
-                      linewidth=1)
+def draw_wakeup(records):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    for colour, (corner, (rise, dip)) in zip(cycle(COLOURS),
+                                             records.items()):
+        for axes, worst in ((upper, rise), (lower, dip)):
+            axes.plot(worst["time"] * 1e6, worst["swing"] * 1e3,
+                      color=colour, label=worst["label"])
 
-    # show the band as a share of each corner's own final swing
-    lower.axhspan(-SETTLE_BAND * 100, SETTLE_BAND * 100, color="#cccccc",
-                  alpha=0.6, label=f"{SETTLE_BAND:.0%} band")
-    lower.set_ylim(-5, 5)
-    lower.set_xlim(*WAKEUP_SPAN)
-
-    # scale OUT to the span shown, since the run starts with every node at 0 V
-    visible = np.concatenate(visible) * 1e3
-    low, high = visible.min(), visible.max()
-    margin = 0.08 * (high - low)
-    upper.set_ylim(low - margin, high + margin)
-    upper.set_ylabel("OUT - VREF (mV)")
-    lower.set_ylabel("Deviation\n(% of final)")
-    lower.set_xlabel("Time after the enable edge (us)")
-    upper.set_title("Wake-up, four synapses at +100 mV by +100 mV")
-    upper.legend(fontsize="small", loc="lower right")
-    lower.legend(fontsize="small", loc="lower right")
-    for axes in (upper, lower):
+    # mark the limit of the excursion row on both panels
+    for axes, sign, title in ((upper, 1, "Worst rise"),
+                              (lower, -1, "Worst dip")):
+        axes.axhline(sign * EXCURSION_LIMIT * 1e3, color="black",
+                     linestyle="--", linewidth=1)
+        axes.axhline(0, color="black", linewidth=0.5)
+        axes.set_ylim(-1.1 * EXCURSION_LIMIT * 1e3,
+                      1.1 * EXCURSION_LIMIT * 1e3)
+        axes.set_ylabel(f"{title}\nOUT - VREF (mV)")
         axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=5.5,
+                    loc="lower right" if sign > 0 else "upper right")
+    lower.set_xlim(*WAKEUP_SPAN)
+    lower.set_xlabel("Time after the enable edge (us)")
+    upper.set_title("Wake-up, four synapses at full scale, worst run per "
+                    "corner")
     figure.tight_layout()
     return figure
 
@@ -315,13 +349,22 @@ def draw(spec, transfer, out):
         raise RecordError(f"no model run at {', '.join(lacking)}, where "
                           "the noise bench ran")
     spectra = {corner: read_noise(spec, corner) for corner in noise_corners}
-    wakeups = {corner: read_wakeup(spec, corner)
-               for corner in WAKEUP_CORNERS}
-    settle = row_values(spec, "wakeup", "us")
-    missing = [corner for corner in WAKEUP_CORNERS if corner not in settle]
-    if missing:
-        raise RecordError(f"values.csv has no wakeup value at "
-                          f"{', '.join(missing)}")
+    wake_corners = bench_corners(spec, "excursion")
+    wakeups = {corner: read_excursion(spec, corner)
+               for corner in wake_corners}
+
+    # check the records against the excursion row, so that the plot
+    # shows the runs that the row judged
+    judged = row_values(spec, "wakeup_excursion", "V")
+    for corner, (rise, dip) in wakeups.items():
+        if corner not in judged:
+            raise RecordError(f"values.csv has no wakeup_excursion value "
+                              f"at {corner}")
+        worst = max(rise["extreme"], -dip["extreme"])
+        if abs(worst - judged[corner]) > EXCURSION_TOLERANCE:
+            raise RecordError(f"excursion records at {corner} reach "
+                              f"{worst:.4g} V, but the wakeup_excursion row "
+                              f"reads {judged[corner]:.4g} V")
 
     # draw and write the pictures
     out.mkdir(parents=True, exist_ok=True)
@@ -335,9 +378,10 @@ def draw(spec, transfer, out):
     save(draw_noise(spectra, models), out / "noise.png",
          f"{shown(spec)}/noise/*/noise.raw at {', '.join(spectra)} and "
          f"{model_source}")
-    save(draw_wakeup(wakeups, settle), out / "wakeup.png",
-         f"{shown(spec)}/wakeup/*/wakeup.raw at {', '.join(WAKEUP_CORNERS)} "
-         f"and the wakeup row of {shown(spec)}/values.csv")
+    save(draw_wakeup(wakeups), out / "wakeup.png",
+         f"{shown(spec)}/excursion/*/excursion_*.raw at "
+         f"{', '.join(wakeups)} and the wakeup_excursion row of "
+         f"{shown(spec)}/values.csv")
 
 
 def main(argv=None):

@@ -12,9 +12,25 @@ from mimquad.model import Synapse
 
 PNGS = ("transfer.png", "thd.png", "noise.png", "wakeup.png")
 MODEL_CORNERS = ("tt", "ss_cold")
-WAKEUP_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
+WAKEUP_CORNERS = ("ss_cold", "ff_hot")
+EXCURSION_RUNS = ("positive_100k", "positive_2p", "negative_100k",
+                  "negative_2p")
 SYNAPSE = Synapse(g=100e-6, a2=0.0, a3=-2.0, b2=0.0, b3=-0.8, ioff=3e-9,
                   sw=8e-24, sf=7.5e-20, rt=53e3)
+
+
+def wake_record(final, edges=((5e-6, 25e-6), (27e-6, 50e-6))):
+    """OUT rising to VREF + final after each enable edge, VREF between."""
+    time = np.linspace(0, 50e-6, 5001)
+    enable = np.zeros_like(time)
+    out = np.full_like(time, 0.6)
+    for start, end in edges:
+        awake = (time >= start) & (time < end)
+        enable[awake] = 1.2
+        out[awake] -= final * np.expm1(-(time[awake] - start) / 0.4e-6)
+    return {"time": ("time", time), "v(out)": ("voltage", out),
+            "v(vref)": ("voltage", np.full_like(time, 0.6)),
+            "v(en)": ("voltage", enable)}
 
 
 def make_records(base):
@@ -38,21 +54,17 @@ def make_records(base):
             f"rt = {SYNAPSE.rt:g}\nnoise plot noise1 at w0 = 0 V\n"
             "No. of Data Rows : 251\n")
 
-    # write a first-order wake-up after an edge at 5 us
-    time = np.linspace(0, 50e-6, 5001)
-    enable = np.where(time < 5e-6, 0.0, 1.2)
-    rise = np.clip(time - 5e-6, 0, None) / 0.4e-6
-    for final, corner in zip((0.22, 0.15, 0.16), WAKEUP_CORNERS):
-        write_raw(spec / "wakeup" / corner / "wakeup.raw",
-                  {"time": ("time", time),
-                   "v(out)": ("voltage", 0.6 - final * np.expm1(-rise)),
-                   "v(vref)": ("voltage", np.full_like(time, 0.6)),
-                   "v(en)": ("voltage", enable)}, "Transient")
+    # write first-order wake-ups after edges at 5 us and 27 us
+    for final, corner in zip((0.22, 0.16), WAKEUP_CORNERS):
+        for sign, run in zip((1, 1, -1, -1), EXCURSION_RUNS):
+            write_raw(spec / "excursion" / corner / f"excursion_{run}.raw",
+                      wake_record(sign * final), "Transient")
 
     # write the thd and wakeup rows
     rows = ["row,where,value,unit,netlist"]
     rows += [f"thd,{corner},-48.5,dB,extracted" for corner in MODEL_CORNERS]
-    rows += [f"wakeup,{corner},1.9,us,extracted" for corner in WAKEUP_CORNERS]
+    rows += [f"wakeup_excursion,{corner},{final},V,extracted"
+             for final, corner in zip((0.22, 0.16), WAKEUP_CORNERS)]
     (spec / "values.csv").write_text("\n".join(rows) + "\n")
 
     # write the model's own transfer curves
@@ -96,8 +108,21 @@ def drop_model_gain(spec, transfer):
 
 
 def drop_wakeup_corner(spec, transfer):
-    (spec / "wakeup" / "ff_hot" / "wakeup.raw").unlink()
-    return spec, transfer, "ff_hot/wakeup.raw: cannot be read"
+    (spec / "excursion" / "ff_hot" / "excursion_negative_2p.raw").unlink()
+    return spec, transfer, "ff_hot/excursion_negative_2p.raw: cannot be read"
+
+
+def skip_sleep(spec, transfer):
+    write_raw(spec / "excursion" / "ss_cold" / "excursion_positive_2p.raw",
+              wake_record(0.22, edges=((5e-6, 50e-6),)), "Transient")
+    return spec, transfer, "1 rising enable edges, not 2"
+
+
+def change_excursion_row(spec, transfer):
+    path = spec / "values.csv"
+    path.write_text(path.read_text().replace("wakeup_excursion,ff_hot,0.16",
+                                             "wakeup_excursion,ff_hot,0.19"))
+    return spec, transfer, "but the wakeup_excursion row reads 0.19 V"
 
 
 def drop_thd_row(spec, transfer):
@@ -111,6 +136,7 @@ def drop_transfer_folder(spec, transfer):
 
 
 @pytest.mark.parametrize("breakage", [drop_model_gain, drop_wakeup_corner,
+                                      skip_sleep, change_excursion_row,
                                       drop_thd_row, drop_transfer_folder])
 def test_missing_record_fails(tmp_path, breakage):
     spec, transfer, reason = breakage(*make_records(tmp_path))
