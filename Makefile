@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 # The machine's kit, unless the environment names another
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ROWS := op fullscale mac thd bandwidth noise offset offset_nominal power powerdown wakeup stability model
+ROWS := op fullscale mac thd bandwidth noise offset offset_nominal power powerdown wakeup excursion stability model
 # signoff sim names its folder after the benches, cut to 80 characters
 TYPICAL := build/signoff/mimquad.sim.$(shell echo $(ROWS) | tr ' ' '+' | cut -c1-80)
 

@@ -138,6 +138,8 @@ def build(run, array_folder):
                    EXTRACTED, lambda corner: min(
                        run.rows[("stability", corner)]), 1),
         per_corner(run, "Wake-up to 1 %", "us", EXTRACTED, row("wakeup"), 2),
+        per_corner(run, "Largest |OUT - VREF| through wake-up", "V",
+                   EXTRACTED, row("wakeup_excursion"), 3),
         per_corner(run, "Offset current, no mismatch", "nA", EXTRACTED,
                    row("offset_nominal"), 1),
         per_corner(run, "Offset current Ioff of the model", "nA", MODEL,
