@@ -50,7 +50,9 @@ foreach run 0 1 2 3
   alter @ven[pwl] = [ 0 0 5u 0 5.001u $&supply 25u $&supply 25.001u 0 27u 0 27.001u $&supply ]
 
   * Start from every node at 0 V, as the wakeup bench does, because ngspice finds no
-  * operating point for the extracted array's leakage balance at ss, 0 C
+  * operating point for the extracted array's leakage balance at ss, 0 C.
+  * The step is held to 10 ns, because with 20 ns ngspice stopped with 'timestep too small'
+  * as the wake window closed after the sleep at ss_cold.
   tran 10n 50u 0 10n uic
 
   * Refuse a run that stopped short, so that its excursion is never read from part of the record
