@@ -26,7 +26,7 @@ XMB A PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
 .ends fvf_follower
 
 .subckt fvf_shunt S A VSS
-* W/L 0.25 puts A near 0.7 V, which leaves the follower and the source 0.22 V or more; the 16 um^2
-* of gate is the loop's dominant pole
+* W/L 0.25 puts A near 0.62 to 0.9 V over the corners and common modes, between the follower
+* stack's and the source's needs; the 16 um^2 of gate is the loop's dominant pole
 XMS S A VSS VSS sg13_lv_nmos w=2u l=8u ng=1
 .ends fvf_shunt
