@@ -39,9 +39,11 @@ rwn3 idleweight_s wn3 1k
 cload out 0 2p
 rload out vref 100k
 
-* Synapse 0 feeds SUM; the idle synapses feed the reference node, so their currents stay out of RT
+* Synapse 0 feeds SUM through a sense source; the idle synapses feed the reference node, so their
+* currents stay out of RT
+vsense0 sum iout0 0
 xbias vdd 0 en vdds vddt pb nbt enbuf enb wake wakeb bias
-xarray vdds 0 pb inp0 inn0 wp0 wn0 sum inp1 inn1 wp1 wn1 vref
+xarray vdds 0 pb inp0 inn0 wp0 wn0 iout0 inp1 inn1 wp1 wn1 vref
 + inp2 inn2 wp2 wn2 vref inp3 inn3 wp3 wn3 vref synapse_array
 xtia vdd vddt 0 vref sum out nbt enbuf enb wake wakeb tia
 
