@@ -24,8 +24,7 @@ XPDIODE DIVIDER PB VDDS VDDS sg13_lv_pmos w=4u l=2u ng=2
 * Two L = 10 um devices in series set 2 uA at 0.35 V of overdrive, which holds the corner spread near 40 %
 XMID1 DIVIDER DIVIDER STACK VSS sg13_lv_nmos w=0.95u l=10u ng=1
 XMID2 STACK DIVIDER VSS VSS sg13_lv_nmos w=0.95u l=10u ng=1
-* The diode's gate-drain link opens in power-down, so the PB pull-up meets an off PMOS and not the divider.
-* It carries no DC current and its n-well goes to VDD because PB does.
+* The diode's gate-drain link opens in power-down. It carries no DC current.
 XLINK PB ENB DIVIDER VDD sg13_lv_pmos w=1u l=0.5u ng=1
 
 * NBT line
@@ -34,9 +33,10 @@ XNBTCOPY NBT PB VDDS VDDS sg13_lv_pmos w=4u l=2u ng=2
 XNBTDIODE NBT NBT VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 
 * Power-down clamps
-* Sized to hold PB within 80 mV of VDD while the wells on VDDS ramp up and lift it
-XPBUP PB ENBUF VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-* Carry only leakage
+* PB rests at VSS, not VDD, so every copy of it comes up fully on with VDDS and charges its node
+* at once. Held at VDD, PB took 0.15 us to fall after a 2 us sleep at ss_cold, while the quads drew
+* from follower nodes still at 0 V and pushed OUT 0.44 V up.
+XPBDOWN PB ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 $ carries only leakage, like XNBTDOWN
 XNBTDOWN NBT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * Wake-up delay

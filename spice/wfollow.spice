@@ -22,7 +22,7 @@ XMF2 F1 W F2 VSS sg13_lv_nmos w=3.92u l=1u ng=1
 XMF3 F2 W F3 VSS sg13_lv_nmos w=3.92u l=1u ng=1
 XMF4 F3 W S VSS sg13_lv_nmos w=3.92u l=1u ng=1
 * Seven unit fingers of PB: 7 uA at tt, 4.1 uA at ss, 85 C, above the 3.5 uA floor
-XMB A PB VDDS VDDS sg13_lv_pmos w=14u l=2u ng=7
+XMB A PB VDDS VDDS sg13_lv_pmos w=7u l=1u ng=7
 .ends fvf_follower
 
 .subckt fvf_shunt S A VSS
