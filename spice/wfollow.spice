@@ -15,14 +15,15 @@ XSHUNTN SN AN VSS fvf_shunt
 * The two are a subcircuit of their own, and the shunt another, so that a testbench can open the
 * loop between them.
 .subckt fvf_follower VDDS VSS W S A PB
-* Four 3.92 um / 1 um devices in series: W/L 0.98 sets the quad's overdrive, and the short
+* Four 3.96 um / 1 um devices in series: W/L 0.99 sets the quad's overdrive, and the short
 * fingers give the least spread of it over corners; 16 um^2 of gate for 1 mV of weight offset
-XMF1 A W F1 VSS sg13_lv_nmos w=3.92u l=1u ng=1
-XMF2 F1 W F2 VSS sg13_lv_nmos w=3.92u l=1u ng=1
-XMF3 F2 W F3 VSS sg13_lv_nmos w=3.92u l=1u ng=1
-XMF4 F3 W S VSS sg13_lv_nmos w=3.92u l=1u ng=1
-* Seven unit fingers of PB: 7 uA at tt, 4.1 uA at ss, 85 C, above the 3.5 uA floor
-XMB A PB VDDS VDDS sg13_lv_pmos w=7u l=1u ng=7
+XMF1 A W F1 VSS sg13_lv_nmos w=3.96u l=1u ng=1
+XMF2 F1 W F2 VSS sg13_lv_nmos w=3.96u l=1u ng=1
+XMF3 F2 W F3 VSS sg13_lv_nmos w=3.96u l=1u ng=1
+XMF4 F3 W S VSS sg13_lv_nmos w=3.96u l=1u ng=1
+* Seven 1.5 um / 1.5 um fingers, W/L 1 as PB's unit fingers: 7 uA at tt, 4.1 uA at ss, 85 C, above
+* the 3.5 uA floor. Half the gate of 2 um / 2 um fingers, so PB settles before the quads draw at wake-up.
+XMB A PB VDDS VDDS sg13_lv_pmos w=10.5u l=1.5u ng=7
 .ends fvf_follower
 
 .subckt fvf_shunt S A VSS
