@@ -2,6 +2,8 @@
 
 * Synapse inputs x and weights w, differential, in volts, around their common modes
 .param icm=0.3 wcm=0.8
+* Reference away from mid-supply, for its tolerance
+.param vrefshift=0
 .param x0=0 x1=0 x2=0 x3=0 w0=0 w1=0 w2=0 w3=0
 * Sine and AC drive on x0
 .param xamp=0 xfreq=1k xac=0
@@ -10,7 +12,7 @@
 
 * Supply, reference behind 10 kOhm, enable with a 1 ns edge behind 1 kOhm
 vdd vdd 0 {vdd}
-vref vref_s 0 {vdd/2}
+vref vref_s 0 {vdd/2 + vrefshift}
 rref vref_s vref 10k
 ven en_s 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
 ren en_s en 1k

@@ -1,10 +1,10 @@
 * One-synapse fixture: the bias, synapse 0 of the array and the TIA of the row
 
-.param icm=0.3 wcm=0.8 x0=0 w0=0 enstart={vdd} tenable=1
+.param icm=0.3 wcm=0.8 vrefshift=0 x0=0 w0=0 enstart={vdd} tenable=1
 
 * Supply, reference behind 10 kOhm, enable with a 1 ns edge behind 1 kOhm
 vdd vdd 0 {vdd}
-vref vref_s 0 {vdd/2}
+vref vref_s 0 {vdd/2 + vrefshift}
 rref vref_s vref 10k
 ven en_s 0 pwl(0 {enstart} {tenable} {enstart} {tenable+1n} {vdd})
 ren en_s en 1k

@@ -14,7 +14,9 @@ xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp
 * Run 20 us past the limit and 20 us more to show that the output holds
 * The run starts from every node at 0 V, as after power-up with the enable low, because
 * ngspice finds no operating point for the extracted array's leakage balance at ss, 0 C.
-tran 10n 50u 0 50n uic
+* The step is held to 10 ns, because with 50 ns ngspice stopped with 'timestep too small' at the
+* enable edge at tt.
+tran 10n 50u 0 10n uic
 write wakeup.raw v(out) v(vref) v(en)
 
 * Show the output at rest in power-down and awake at full scale

@@ -21,9 +21,9 @@ XMNO NM ON VDDS VDDS sg13_lv_pmos w=22u l=4.5u ng=4
 * common-mode current, which moves with the input and weight common modes, moved NM by 150 mV
 * and the offset by 35 nA; at W/L 10 the offset moves by 15 nA.
 XMDA NM NM NDA VSS sg13_lv_nmos w=20u l=2u ng=4
-XMDB NDA NM NDB VSS sg13_lv_nmos w=3u l=10u ng=1
-XMDC NDB NM VSS VSS sg13_lv_nmos w=3u l=10u ng=1
+XMDB NDA NM NDB VSS sg13_lv_nmos w=2.7u l=10u ng=1
+XMDC NDB NM VSS VSS sg13_lv_nmos w=2.7u l=10u ng=1
 XMOA IOUT NM NOA VSS sg13_lv_nmos w=20u l=2u ng=4
-XMOB NOA NM NOB VSS sg13_lv_nmos w=3u l=10u ng=1
-XMOC NOB NM VSS VSS sg13_lv_nmos w=3u l=10u ng=1
+XMOB NOA NM NOB VSS sg13_lv_nmos w=2.7u l=10u ng=1
+XMOC NOB NM VSS VSS sg13_lv_nmos w=2.7u l=10u ng=1
 .ends subtractor
