@@ -1,13 +1,14 @@
 # Synapse array layout
 
 # Finger sizes in um, from spice/*.spice
-set size(quad)     {w 2.7 l 10}
+set size(quad)     {w 1.7 l 10}
 set size(nmirror)  {w 3 l 10}
+set size(cascode)  {w 5 l 2}
 set size(pmirror)  {w 5.5 l 4.5}
 set size(shifter)  {w 6 l 2}
 set size(source)   {w 2 l 2}
-set size(follower) {w 1.4 l 1}
-set size(sink)     {w 2 l 2}
+set size(follower) {w 3.92 l 1}
+set size(shunt)    {w 2 l 8}
 
 # Quad terminals: drain, gate, source
 set quad(M1) {OP GP SP}
@@ -15,11 +16,9 @@ set quad(M2) {ON GN SP}
 set quad(M3) {OP GN SN}
 set quad(M4) {ON GP SN}
 
-# NMOS mirror: the 6 um top device is two 3 um fingers (A), over B and C in series
-set nmirror(AD) {NM NM NDA}
+# NMOS mirror bottom pairs; the top devices sit in a row of their own
 set nmirror(BD) {NDA NM NDB}
 set nmirror(CD) {NDB NM VSS}
-set nmirror(AO) {IOUT NM NOA}
 set nmirror(BO) {NOA NM NOB}
 set nmirror(CO) {NOB NM VSS}
 
@@ -27,7 +26,7 @@ set nmirror(CO) {NOB NM VSS}
 # (M1, M3) and ON devices (M2, M4) alternate like a checkerboard, as do the two
 # sides of the mirror.
 set quad_grid    {{M1 M2} {M4 M3} {M3 M4} {M2 M1}}
-set nmirror_grid {{AD AO} {BO BD} {CD CO} {AO AD}}
+set nmirror_grid {{BO BD} {CD CO}}
 
 # Metal3 track of each net, as an offset from the centre of a grid column
 set quad_tracks    {OP -4.0 ON -2.4 GP -0.8 GN 0.8 SP 2.4 SN 4.0}
@@ -35,10 +34,9 @@ set nmirror_tracks {NM -4.2 NDA -2.8 NDB -1.4 VSS 0 IOUT 1.4 NOA 2.8 NOB 4.2}
 
 # Synapse pitch, and the straps as bottom edge and width
 set pitch 56.0
-set strap(NB)   {0.0 0.6}
-set strap(VSS)  {4.6 1.2}
-set strap(PB)   {31.4 0.6}
-set strap(VDDS) {57.7 1.2}
+set strap(VSS)  {0.0 1.2}
+set strap(PB)   {24.5 0.6}
+set strap(VDDS) {54.0 1.2}
 
 # Drawing helpers
 
@@ -171,8 +169,8 @@ proc join_columns {x0 l tracks y} {
     foreach {net offset} $tracks {
         set left [expr {[column_x $x0 $l 0] + $offset}]
         set right [expr {[column_x $x0 $l 1] + $offset}]
-        wire metal3 0.3 $left 9.0 $left 27.2
-        wire metal3 0.3 $right 9.0 $right 27.2
+        wire metal3 0.3 $left 5.0 $left 22.4
+        wire metal3 0.3 $right 5.0 $right 22.4
         if {$net ne "VSS"} {
             wire metal4 0.3 $left $y $right $y
             stack $left $y 3 4
@@ -191,15 +189,19 @@ load synapse
 puts "synapse_array: generating devices"
 set quad_cell     [device sg13_lv_nmos {*}$size(quad) nf 1 topc 1 botc 0]
 set nmirror_cell  [device sg13_lv_nmos {*}$size(nmirror) nf 1 topc 1 botc 0]
+set cascode2_cell [device sg13_lv_nmos {*}$size(cascode) nf 2 topc 1 botc 0 conn_gates 1]
+set cascode4_cell [device sg13_lv_nmos {*}$size(cascode) nf 4 topc 1 botc 0 conn_gates 1]
+set ndummy_cell   [device sg13_lv_nmos {*}$size(cascode) nf 1 topc 1 botc 0]
 set pmirror_cell  [device sg13_lv_pmos {*}$size(pmirror) nf 8 topc 0 botc 1 conn_gates 1]
 set pdummy_cell   [device sg13_lv_pmos {*}$size(pmirror) nf 1 topc 0 botc 1]
 set shifter_cell  [device sg13_lv_pmos {*}$size(shifter) nf 2 topc 1 botc 0 conn_gates 1]
 set source_cell   [device sg13_lv_pmos {*}$size(source) nf 1 topc 0 botc 1]
-set follower_cell [device sg13_lv_nmos {*}$size(follower) nf 1 topc 0 botc 1]
-set sink_cell     [device sg13_lv_nmos {*}$size(sink) nf 6 topc 0 botc 1 conn_gates 1]
+set source7_cell  [device sg13_lv_pmos {*}$size(source) nf 7 topc 1 botc 0 conn_gates 1]
+set follower_cell [device sg13_lv_nmos {*}$size(follower) nf 4 topc 1 botc 0 conn_gates 1]
+set shunt_cell    [device sg13_lv_nmos {*}$size(shunt) nf 1 topc 1 botc 0]
 
 # Straps across the synapse
-foreach net {NB VSS PB VDDS} {
+foreach net {VSS PB VDDS} {
     lassign $strap($net) y width
     rect metal2 0 $y $pitch [expr {$y + $width}]
 }
@@ -207,68 +209,77 @@ foreach net {NB VSS PB VDDS} {
 puts "synapse_array: drawing the quad and the NMOS mirror"
 
 # Rings share one side; the VSS strap runs over their bottom edge
-ring 0.5 4.95 24.66 31.0
-ring 24.16 4.95 48.32 31.0
-for {set x 1.0} {$x < 48.0} {set x [expr {$x + 2.0}]} {
-    stack $x 5.2 1 2
+ring 0.5 0.35 24.66 24.1
+ring 24.16 0.35 52.46 24.1
+for {set x 1.0} {$x < 52.0} {set x [expr {$x + 2.0}]} {
+    stack $x 0.6 1 2
 }
-grid $quad_cell 2.7 10 1.5 7.48 4.1 $quad_grid [array get quad] $quad_tracks 5.2 30.75
-grid $nmirror_cell 3 10 25.16 7.63 4.1 $nmirror_grid [array get nmirror] $nmirror_tracks 5.2 30.75
-set quad_x [join_columns 1.5 10 $quad_tracks 24.0]
-set nmirror_x [join_columns 25.16 10 $nmirror_tracks 23.4]
+grid $quad_cell 1.7 10 1.5 2.38 3.9 $quad_grid [array get quad] $quad_tracks 0.6 23.85
+set quad_x [join_columns 1.5 10 $quad_tracks 11.0]
 
-# Pick the tracks that leave the grids
-set track(SPlow) [lindex [dict get $quad_x SP] 0]
-set track(SNlow) [lindex [dict get $quad_x SN] 1]
+# The mirror grid's upper dummy row is shorted in place and tied to the VSS
+# tracks, because the top devices' row lies between it and the ring.
+grid $nmirror_cell 3 10 27.23 3.03 4.1 $nmirror_grid [array get nmirror] $nmirror_tracks 0.6 15.33
+set nmirror_x [join_columns 27.23 10 $nmirror_tracks 8.0]
+foreach x [dict get $nmirror_x VSS] {
+    stack $x 16.78 1 3
+    wire metal3 0.3 $x 0.6 $x 5.0
+    stack $x 0.6 2 3
+}
+
+# Top devices of the mirror, diode side A and output side B, in the order
+# AABBBBAA with a dummy at each end. Each net has a Metal2 line along the row,
+# tapped at its regions and at its tracks.
+set y 20.35
+set lines {NDA 18.55 NOA 19.75 IOUT 20.95 NM 22.15}
+foreach {x cell w nf drain source} [list \
+        30.62 $cascode2_cell 5 2 NM NDA \
+        38.31 $cascode4_cell 5 4 IOUT NOA \
+        46.0 $cascode2_cell 5 2 NM NDA] {
+    place $cell $x $y 1
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [expr {$k % 2 ? $drain : $source}]
+        set contact [region $x 2 $nf $k]
+        stack $contact [dict get $lines $net] 1 2
+        lappend taps($net) $contact
+    }
+    set gate [finger $x 2 $nf 0]
+    stack $gate [gate_y $y $w 1] 1 2
+    wire metal2 0.3 $gate [gate_y $y $w 1] $gate [dict get $lines NM]
+    lappend taps(NM) $gate
+}
+foreach x {26.5 50.12} {
+    place $ndummy_cell $x $y 1
+    dummy $x $y 5 2 1 23.85
+}
+foreach {net level} $lines {
+    set span [lsort -real [concat $taps($net) [dict get $nmirror_x $net]]]
+    wire metal2 0.3 [lindex $span 0] $level [lindex $span end] $level
+    foreach x [dict get $nmirror_x $net] {
+        stack $x $level 2 3
+    }
+}
+
+# Pick the tracks that leave the grids. NM leaves from the right column,
+# because the left one's track would touch the rail of the GN current source.
 foreach {net column} {GP 0 GN 0 SP 1 SN 1 OP 1 ON 1} {
     set track($net) [lindex [dict get $quad_x $net] $column]
 }
-foreach {net column} {NM 0 IOUT 1} {
+foreach {net column} {NM 1 IOUT 0} {
     set track($net) [lindex [dict get $nmirror_x $net] $column]
 }
 
-# Drop the mirror's VSS tracks onto the VSS strap
-foreach x [dict get $nmirror_x VSS] {
-    wire metal3 0.3 $x 5.2 $x 9.0
-    stack $x 5.2 2 3
-}
-
-puts "synapse_array: drawing the weight followers' sinks"
-set y 2.4
-foreach {x net} [list 8.8 SPlow 24.5 SNlow] {
-    place $sink_cell $x $y 0
-    for {set k 0} {$k < 6} {incr k} {
-        set gate [finger $x 2 6 $k]
-        wire metal1 0.3 $gate 0.3 $gate [gate_y $y 2 0]
-        stack $gate 0.3 1 2
-    }
-
-    # Take even regions to the ring on Metal1 and odd ones to a Metal2 line
-    for {set k 0} {$k <= 6} {incr k} {
-        set contact [region $x 2 6 $k]
-        if {$k % 2 == 0} {
-            wire metal1 0.26 $contact $y $contact 5.2
-        } else {
-            stack $contact $y 1 2
-            wire metal2 0.3 $contact $y $contact 4.0
-        }
-    }
-    wire metal2 0.3 [expr {$x - 7.0}] 4.0 [expr {$x + 7.0}] 4.0
-    wire metal3 0.3 $track($net) 4.0 $track($net) 9.0
-    stack $track($net) 4.0 2 3
-}
-
-puts "synapse_array: drawing the level shifter and the weight followers"
+puts "synapse_array: drawing the level shifter"
 
 # Level shifter followers, each in its own well. The n-tap sits beside the
 # device and reaches the source on Metal2, over the drain column.
-set y 35.2
+set y 28.3
 foreach {x gate} {7.6 INP 16.51 INN} {
     place $shifter_cell $x $y 1
-    rect nwell [expr {$x - 4.18}] 31.6 [expr {$x + 2.93}] 38.9
+    rect nwell [expr {$x - 4.18}] 24.7 [expr {$x + 2.93}] 32.0
     tie nsd [expr {$x - 3.78}] [expr {$y - 2.9}] [expr {$x - 3.28}] [expr {$y + 2.9}]
     foreach k {0 2} {
-        wire metal1 0.26 [region $x 2 2 $k] $y [region $x 2 2 $k] 30.75
+        wire metal1 0.26 [region $x 2 2 $k] $y [region $x 2 2 $k] 23.85
     }
     stack $x [expr {$y + 2.0}] 1 2
     stack [expr {$x - 3.53}] [expr {$y + 2.0}] 1 2
@@ -277,17 +288,17 @@ foreach {x gate} {7.6 INP 16.51 INN} {
 }
 
 # Take GP from the first bridge, and GN from the second one clear of the OP and ON tracks
-wire metal3 0.3 $track(GP) 27.2 $track(GP) 37.2
-stack $track(GP) 37.2 2 3
-wire metal3 0.3 13.2 37.2 13.2 33.8
-stack 13.2 37.2 2 3
-stack 13.2 33.8 3 4
+wire metal3 0.3 $track(GP) 22.4 $track(GP) 30.3
+stack $track(GP) 30.3 2 3
+wire metal3 0.3 13.2 30.3 13.2 26.9
+stack 13.2 30.3 2 3
+stack 13.2 26.9 3 4
 
-# Place a one-finger device below the mirror rows with its left region on the
+# Place a one-finger device below the PMOS rows with its left region on the
 # VDDS rail, drop its right region to a Metal4 bus and return that region's x
 proc rail_and_bus {cell x y l bus} {
     place $cell $x $y 0
-    wire metal1 0.26 [region $x $l 1 0] $y [region $x $l 1 0] 41.35
+    wire metal1 0.26 [region $x $l 1 0] $y [region $x $l 1 0] 34.45
     set end [region $x $l 1 1]
     stack $end $y 1 3
     wire metal3 0.3 $end $y $end $bus
@@ -296,49 +307,92 @@ proc rail_and_bus {cell x y l bus} {
 }
 
 # Level shifter current sources, in a pocket of the VDDS well
-set y 37.0
-rect nwell 21.4 35.0 29.0 41.0
-foreach {x bus} {23.4 33.0 26.9 33.8} {
-    lappend ends [rail_and_bus $source_cell $x $y 2 $bus]
-    wire metal1 0.3 $x [gate_y $y 2 0] $x 31.7
-    stack $x 31.7 1 2
+set bus {GP 26.1 GN 26.9 SP 27.7 SN 28.5}
+set y 30.1
+rect nwell 21.4 28.1 29.0 34.1
+foreach {x net} {23.4 GP 26.9 GN} {
+    lappend ends [rail_and_bus $source_cell $x $y 2 [dict get $bus $net]]
+    wire metal1 0.3 $x [gate_y $y 2 0] $x 24.8
+    stack $x 24.8 1 2
 }
 
-# Weight followers, drain on VDDS
-foreach {x bus gate} {31.0 34.6 WP 33.6 35.4 WN} {
-    lappend ends [rail_and_bus $follower_cell $x $y 1 $bus]
-    set label($gate) [list metal1 $x [gate_y $y 1.4 0]]
+puts "synapse_array: drawing the weight followers"
+
+# Each follower stack sits over its shunt, with the S region of both in line.
+# The stack's three inner regions are left open, so its four fingers are in series.
+foreach {x net node gate} {34.0 SP AP WP 42.93 SN AN WN} {
+    place $shunt_cell $x 26.5 1
+    wire metal1 0.26 [region $x 8 1 1] 26.5 [region $x 8 1 1] 23.85
+    set source [region $x 8 1 0]
+    set drain [expr {$source + 5.52}]
+    place $follower_cell [expr {$source + 2.76}] 30.5 1
+    set label($gate) [list metal1 [finger [expr {$source + 2.76}] 1 4 0] [gate_y 30.5 3.92 1]]
+
+    # S node down to its bus
+    stack $source 26.5 1 2
+    stack $source 30.5 1 2
+    wire metal2 0.3 $source 26.5 $source 30.5
+    stack $source [dict get $bus $net] 2 4
+    lappend ends $source
+
+    # A node from the shunt's gate through the stack's top region to the source row
+    stack $drain [gate_y 26.5 2 1] 1 2
+    stack $drain 30.5 1 2
+    wire metal2 0.3 $drain [gate_y 26.5 2 1] $drain 36.4
 }
 
-# Metal4 lines from the quad's tracks to the sources and followers
-foreach net {GP GN SP SN} y {33.0 33.8 34.6 35.4} end $ends {
-    wire metal3 0.3 $track($net) 27.2 $track($net) $y
+# Metal4 buses from the quad's tracks to the level shifter and the followers
+foreach net {GP GN SP SN} end $ends {
+    set y [dict get $bus $net]
+    wire metal3 0.3 $track($net) 22.4 $track($net) $y
     wire metal4 0.3 $track($net) $y $end $y
     stack $track($net) $y 3 4
 }
 
-puts "synapse_array: drawing the PMOS mirrors"
-rect nwell 0 40.7 $pitch 58.65
-foreach y {41.35 49.65 58.0} {
+puts "synapse_array: drawing the PMOS sources and mirrors"
+rect nwell 0 33.8 $pitch 54.95
+foreach y {34.45 45.95 54.3} {
     tie nsd 0.85 [expr {$y - 0.25}] [expr {$pitch - 0.85}] [expr {$y + 0.25}]
 }
-wire metal1 0.3 1.0 41.35 1.0 58.0
-wire metal1 0.3 [expr {$pitch - 1.0}] 41.35 [expr {$pitch - 1.0}] 58.0
+wire metal1 0.3 1.0 34.45 1.0 54.3
+wire metal1 0.3 [expr {$pitch - 1.0}] 34.45 [expr {$pitch - 1.0}] 54.3
 for {set x 2.0} {$x < $pitch - 1.0} {set x [expr {$x + 2.0}]} {
-    stack $x 58.0 1 2
+    stack $x 54.3 1 2
 }
 
+# Followers' current sources side by side: VDDS on even regions, A on odd ones
+set y 36.4
+foreach x {28.0 45.21} {
+    place $source7_cell $x $y 1
+    for {set k 0} {$k <= 7} {incr k} {
+        set contact [region $x 2 7 $k]
+        if {$k % 2 == 0} {
+            wire metal1 0.26 $contact $y $contact 34.45
+        } else {
+            stack $contact $y 1 2
+        }
+    }
+    wire metal2 0.3 [region $x 2 7 1] $y [region $x 2 7 7] $y
+}
+
+# Join the two gate rows and take PB up from its strap, left of the A line
+set gate_row [gate_y $y 2 1]
+wire metal1 0.16 [region 28.0 2 7 7] $gate_row [region 45.21 2 7 0] $gate_row
+set gate [finger 28.0 2 7 0]
+stack $gate $gate_row 1 2
+wire metal2 0.3 $gate 24.8 $gate $gate_row
+
 # Metal2 lines of the mirror rows
-set line(IOUT) 42.0
-set line(OP)   48.9
-set line(NM)   50.3
-set line(ON)   57.25
+set line(IOUT) 38.3
+set line(OP)   45.2
+set line(NM)   46.6
+set line(ON)   53.55
 
 # Each row: diodes in regions 1 and 7, outputs in 3 and 5, VDDS on even regions.
 # A diode region meets the gate row one finger over, because a via right under
 # its contact column would be only 0.14 um from it.
 set x [expr {$pitch / 2.0}]
-foreach {y rail diode output} {45.52 49.65 OP IOUT 53.87 58.0 ON NM} {
+foreach {y rail diode output} {41.82 45.95 OP IOUT 50.17 54.3 ON NM} {
     set diode_y $line($diode)
     set output_y $line($output)
     place $pmirror_cell $x $y 0
@@ -370,10 +424,10 @@ foreach {y rail diode output} {45.52 49.65 OP IOUT 53.87 58.0 ON NM} {
     wire metal2 0.3 [expr {$x - 5.0}] $output_y [expr {$x + 15.6}] $output_y
 }
 foreach net {OP ON NM IOUT} {
-    wire metal3 0.3 $track($net) 27.2 $track($net) $line($net)
+    wire metal3 0.3 $track($net) 22.4 $track($net) $line($net)
     stack $track($net) $line($net) 2 3
 }
-set label(IOUT) [list metal3 $track(IOUT) 36.0]
+set label(IOUT) [list metal3 $track(IOUT) 30.0]
 
 puts "synapse_array: placing four synapses and labelling the ports"
 cellname create synapse_array
@@ -389,7 +443,7 @@ for {set index 0} {$index < 4} {incr index} {
         port make
     }
 }
-foreach net {NB VSS PB VDDS} {
+foreach net {VSS PB VDDS} {
     lassign $strap($net) y width
     rect metal2 0.5 $y 1.5 [expr {$y + $width}]
     label $net c metal2
