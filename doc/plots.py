@@ -12,7 +12,7 @@ import argparse
 import os
 import re
 import sys
-from itertools import cycle
+from itertools import count, cycle
 from pathlib import Path
 
 # keep BLAS to one thread on the shared machine
@@ -41,6 +41,8 @@ MAX_BYTES = 150_000
 CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high",
                 "ff_hot_wcs")
 COLOURS = ("#1f4e9c", "#c0392b", "#e08a1e", "#2e8b57", "#7b4fa0", "#555555")
+DASHES = ("-", "--", ":", "-.", (0, (5, 1, 1, 1)), (0, (1, 2)))
+MARKERS = ("o", "s", "^", "D", "v", "x")
 
 # THD of the model, on the sine of the records
 THD_WEIGHT = 0.1
@@ -244,12 +246,18 @@ def draw_transfer(curves, synapse):
 
 def draw_thd(models, measured):
     figure, axes = plt.subplots(figsize=SIZE)
-    for colour, (corner, synapse) in zip(cycle(COLOURS), models.items()):
+    # Corners with the same MOS models give curves that lie on each other,
+    # so each corner gets its own dash pattern and a thinner line than the last.
+    styles = zip(cycle(COLOURS), cycle(DASHES), count())
+    for (colour, dash, index), (corner, synapse) in zip(styles,
+                                                         models.items()):
         curve = [model_thd(synapse, amplitude, THD_WEIGHT)[2]
                  for amplitude in THD_AMPLITUDES]
-        axes.plot(THD_AMPLITUDES * 1e3, curve, color=colour, label=corner)
+        axes.plot(THD_AMPLITUDES * 1e3, curve, color=colour, label=corner,
+                  linestyle=dash, linewidth=max(3.0 - 0.4 * index, 0.8))
         axes.plot(THD_SPEC_AMPLITUDE * 1e3, measured[corner], color=colour,
-                  marker="o", linestyle="none")
+                  marker=MARKERS[index % len(MARKERS)], linestyle="none",
+                  markerfacecolor="none", markersize=max(9 - index, 4))
 
     axes.plot([], [], color="black", marker="o", linestyle="none",
               label="transistors, thd row")

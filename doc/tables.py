@@ -8,6 +8,7 @@ leave in build/signoff. A figure, corner or report that is missing fails.
 import argparse
 import csv
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -18,9 +19,14 @@ from mimquad import RecordError  # noqa: E402
 from mimquad.model import read_figures  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high", "ff_hot_wcs")
+# Rows run over the common-mode square name each point after the corner
+NOMINAL = "icm=0.3 wcm=0.8"
+SQUARE = [f"icm={icm} wcm={wcm}" for icm in ("0.275", "0.3", "0.325")
+          for wcm in ("0.775", "0.8", "0.825")]
 EXTRACTED = "signoff run, extracted"
 MODEL = "signoff run, model fitted to the extraction"
-SCHEMATIC = "signoff run, schematic TIA"
+SCHEMATIC = "signoff run, schematic bias and TIA"
+SCHEMATIC_OP = "signoff run, schematic synapse"
 
 # Full-scale currents that the model bench prints, by quadrant
 QUADRANTS = (("i_pp_ua", "+100", "+100"), ("i_pn_ua", "+100", "-100"),
@@ -45,16 +51,30 @@ class Run:
                 from None
         self.rows = {}
         for line in lines:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                value = math.nan
+            if not math.isfinite(value):
+                raise RecordError(f"{path}: {line['row']} at {line['where']} "
+                                  f"is '{line['value']}', not a number")
             self.rows.setdefault((line["row"], line["where"]), []).append(
-                float(line["value"]))
+                value)
         say(f"read {len(lines)} row values from {path}")
 
     def row(self, name, corner, index=0):
         values = self.rows.get((name, corner))
+        if values is None:
+            values = self.rows.get((name, f"{corner} {NOMINAL}"))
         if not values or index >= len(values):
             raise RecordError(f"the run has no value of row {name} at "
                               f"{corner}")
         return values[index]
+
+    def square(self, name, corner):
+        """Values of a row over the common-mode square at one corner."""
+        values = [self.row(name, f"{corner} {point}") for point in SQUARE]
+        return values
 
     def printed(self, bench, corner, name, log):
         path = self.folder / "spec" / bench / corner / log
@@ -106,6 +126,14 @@ def per_corner(run, label, unit, source, value, digits):
                                     for corner in CORNERS]
 
 
+def per_corner_span(label, unit, source, values, digits):
+    cells = []
+    for corner in CORNERS:
+        low, high = min(values(corner)), max(values(corner))
+        cells.append(f"{number(low, digits)} to {number(high, digits)}")
+    return [label, unit, source] + cells
+
+
 def build(run, array_folder):
     header = ["Parameter", "Unit", "Source"] + list(CORNERS)
     model = lambda name: (lambda corner: run.printed(  # noqa: E731
@@ -146,6 +174,43 @@ def build(run, array_folder):
                    model("ioff_na"), 1),
     ]
 
+    def change_pct(name):
+        def values(corner):
+            nominal = run.row(name, corner)
+            return [100 * (value / nominal - 1)
+                    for value in run.square(name, corner)]
+        return values
+
+    def worst(name, pick):
+        return lambda corner: pick(value for point in SQUARE for value in
+                                   run.rows[(name, f"{corner} {point}")])
+
+    square = [
+        per_corner_span("Full-scale swing, +, change from nominal", "%",
+                        EXTRACTED, change_pct("mac_positive"), 1),
+        per_corner_span("Full-scale swing, -, change from nominal", "%",
+                        EXTRACTED, change_pct("mac_negative"), 1),
+        per_corner_span("Offset current, no mismatch", "nA", EXTRACTED,
+                        lambda corner: run.square("offset_nominal", corner),
+                        1),
+        per_corner_span("Quad overdrive at zero input", "V", SCHEMATIC_OP,
+                        lambda corner: run.square("op_overdrive_low", corner)
+                        + run.square("op_overdrive_high", corner), 3),
+        per_corner(run, "Least weight-follower current, full scale", "uA",
+                   SCHEMATIC_OP, worst("op_follower_full_scale", min), 2),
+        per_corner(run, "Least quad drain margin", "mV", SCHEMATIC_OP,
+                   worst("op_quad_margin", min), 0),
+        per_corner(run, "Follower loop phase margin, worst", "deg",
+                   SCHEMATIC_OP, worst("follower_loop", min), 1),
+    ]
+
+    enable = [
+        per_corner(run, "EN, VIL", "V", SCHEMATIC, lambda corner: run.printed(
+            "enable", corner, "vil_v", "run.log"), 2),
+        per_corner(run, "EN, VIH", "V", SCHEMATIC, lambda corner: run.printed(
+            "enable", corner, "vih_v", "run.log"), 2),
+    ]
+
     parameters = [
         per_corner(run, "a2", "1/V", MODEL, model("a2_per_v"), 3),
         per_corner(run, "a3", "1/V^2", MODEL, model("a3_per_v2"), 2),
@@ -164,6 +229,12 @@ def build(run, array_folder):
          "+-1 uA", "%", EXTRACTED, "tt", number(run.row("fullscale", "tt"), 2)],
         ["Offset current, sigma of 30 mismatch samples", "nA", EXTRACTED,
          "tt", number(run.row("offset", "tt, sigma of 30 samples"), 1)],
+        ["Odd part at w = 0, x = +-100 mV, sigma of 30 samples", "nA",
+         EXTRACTED, "tt",
+         number(run.row("odd_input", "tt, sigma of 30 samples"), 1)],
+        ["Odd part at x = 0, w = +-100 mV, sigma of 30 samples", "nA",
+         EXTRACTED, "tt",
+         number(run.row("odd_weight", "tt, sigma of 30 samples"), 1)],
         ["Supply power, four synapses active", "uW", EXTRACTED, "tt",
          number(run.row("power", "tt"), 0)],
         ["Power-down current from VDD", "nA", EXTRACTED, "ff_hot",
@@ -184,6 +255,12 @@ def build(run, array_folder):
         table(header, transfer),
         "Dynamics, noise and offset\n--------------------------",
         table(header, dynamic),
+        "Common-mode square\n------------------",
+        "Each span covers the nine points of the inputs' common mode at "
+        "0.275, 0.3 and 0.325 V by the weights' at 0.775, 0.8 and 0.825 V.",
+        table(header, square),
+        "Enable levels\n-------------",
+        table(header, enable),
         "Model parameters\n----------------",
         table(header, parameters),
         "Single-corner figures\n---------------------",

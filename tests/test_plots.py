@@ -157,3 +157,22 @@ def test_tables_without_a_run_fail(tmp_path):
     assert result.returncode == 1
     assert result.stdout.startswith("Error:")
     assert not (tmp_path / "characteristics.rst").exists()
+
+
+@pytest.mark.parametrize("value", ["", "n/a", "nan", "inf"])
+def test_tables_refuse_unparsed_values(tmp_path, value):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "thd,tt,-48.0,dB,extracted\n"
+        f"thd,ss_hot,{value},dB,extracted\n")
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "doc/tables.py"), "--run",
+         str(tmp_path / "run"), "--array", str(tmp_path / "none"),
+         "--out", str(tmp_path / "characteristics.rst")],
+        capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout.startswith("Error:")
+    assert "thd at ss_hot" in result.stdout and "not a number" in result.stdout
+    assert not (tmp_path / "characteristics.rst").exists()
