@@ -38,6 +38,79 @@ Systematic offset of +17 to +50 nA
    quad drain margin stays at 99 mV (ss_cold) and 81 mV (fs_cold, ``make
    crossings``).
 
+Weight offset at zero weight
+   With the weight followers at 1.4 um by 1 um, their threshold mismatch
+   (about 5 mV sigma) passes G x dw at zero weight, so the current at
+   x = +-100 mV and w = 0 had an odd part of 49.6 nA sigma over 30
+   samples on the extracted array at tt, against 24.2 nA for the offset
+   row. The odd bench now prints that part and the one at x = 0, w =
+   +-100 mV, and two rows hold each at 30 nA sigma. A follower grown at
+   the same W/L (5.6 um by 4 um) lowered the quad's overdrive by 50 mV,
+   to 0.029 V at ss, 85 C with the weights 25 mV high (op bench), because
+   the long device's threshold is lower. Longer followers also widened
+   the overdrive's spread over the corners by 20 to 40 mV. Each follower
+   is now a stack of four 3.96 um / 1 um devices in series, 16 um^2 of
+   gate at the short device's W/L, which gives 20.2 and 10.5 nA sigma
+   (``signoff sim signoff/mimquad.toml odd --corner tt --schematic
+   --samples 30``).
+
+Follower starved at full scale and off the nominal common modes
+   The sinks were fixed, so the quad's extra current at full scale and at
+   a higher input or lower weight common mode came out of the follower.
+   At ss_cold the follower carried 2.84 uA at full scale, and 1.74 uA
+   with the inputs at 0.325 V and the weights at 0.775 V, against the
+   3.5 uA floor (op bench, schematic synapse). The follower's loss is
+   2 G Vov dV / gx whatever the follower's size, for a shift dV of the
+   quad's gate drive at a given G, so only more sink current or a
+   smaller overdrive could help, and the overdrive's window of 0.07 to
+   0.20 V over the common-mode square left no room for the latter. Four
+   tries, each with the op bench over the five CI corners and the nine
+   points of the square:
+
+   1. Sinks of eight fingers in place of six: 2.54 uA at worst, the
+      overdrive up to 0.204 V at ff_hot and 38 uW more at tt.
+   2. Larger followers with larger sinks (twelve combinations of W, L
+      and finger count): at best 3.79 uA (4.4 um / 4 um, eight fingers),
+      with the overdrive at 0.083 to 0.204 V. Every combination that
+      raised the floor pushed the overdrive out of its window.
+   3. Copies of the OP and ON diodes injecting half the quad's
+      common-mode current into SP and SN: 0.89 uA, because the
+      follower's current then no longer damps the quad's.
+   4. Flipped voltage followers: the follower's current is fixed by its
+      PMOS source and an NMOS shunt takes the quad's current by local
+      feedback. The floor holds at 4.18 uA, the row draws 170 uW at tt
+      against 197 uW, and the quad (now 3.32 um / 10 um) gives G within
+      1 % of 100 uA/V^2. The overdrive then follows the two common modes
+      one to one and spans 0.071 to 0.199 V, inside its window by 1 mV
+      at either end. The loop has a row of its own on the follower_loop
+      bench (57 degrees at worst, schematic synapse).
+
+   The fourth is taken. The stack's top device runs up to 57 mV short
+   of its saturation voltage at ss, 85 C with the weights 25 mV high,
+   where the stack as a whole keeps 0.27 V (``follower_margin_mv`` of the
+   op bench); the follower's current and the overdrive rows hold there.
+
+Offset moved with the common modes
+   With the NMOS mirror's top devices at 6 um / 10 um, the quad's
+   common-mode current moved NM by 150 mV over the common-mode square,
+   and the nominal offset by 35 nA, to -23.6 nA at ss_cold and -23.0 and
+   +22.2 nA at ff_cold_high (offset_nominal bench with the square). Both
+   PMOS copies then see different drain voltages, and the top devices
+   cascode the bottom pair poorly at W/L 0.6. At 20 um / 2 um (W/L 10)
+   the subtractor's output conductance fell from 0.23 to 0.12 uA/V, and
+   the bottom pair narrowed from 3 um to 2.7 um to centre the offset:
+   -17.0 to +13.4 nA over the square at the five CI corners, schematic.
+   The offset's sensitivity to VREF fell from 0.23 to 0.11 nA/mV at tt.
+
+Weight pins leak more in power-down
+   The followers' stacks carry 11 times the gate area of the old
+   followers. With the enable low the follower's source and drain
+   collapse with VDDS while the weight stays at 0.8 V, so each weight pin
+   draws up to 5.3 nA at ff_hot, against 0.57 nA before, and the
+   power-down total rose from 163 to 187 nA (powerdown bench, schematic).
+   It stays under the 200 nA of its row. Active, the gate sees about
+   0.5 V and leaks far less.
+
 Bias
 ----
 
@@ -59,6 +132,17 @@ PB overshoot at wake-up
    PB rose 0.26 V above VDD at ss_cold as VDDS ramped, lifted by about 14
    PMOS fingers whose n-wells are on VDDS. The pull-up was widened from
    0.5 um / 0.5 um to 2 um / 0.13 um, which keeps the overshoot at 80 mV.
+
+PB held at VDD delayed the wake-up
+   With PB pulled to VDD in power-down it took 0.15 us after the enable
+   edge to fall to its level at ss_cold once the followers' 56 source
+   fingers hung on it. Meanwhile the quads drew from follower nodes still
+   at 0 V, and after a 2 us sleep OUT rose 0.44 V above VREF (excursion
+   bench, schematic). PB now rests at VSS through a small NMOS on ENB, so
+   every copy of it comes up fully on with VDDS and charges its node at
+   once, and the followers' sources have 1.5 um / 1.5 um fingers, half the
+   gate of 2 um / 2 um. The pull-up and its overshoot entries above
+   describe the earlier arrangement.
 
 Synapse header drop
    At the planned W/L 80 the VDDS header dropped 29 mV at 145 uA at ss_cold.
@@ -138,9 +222,33 @@ Undershoot while NM charges
    output sink cannot absorb 14 uA. The larger NMOS mirror of the offset
    repair deepened the dip by 40 to 100 mV. A shorter top device
    (1.2 um / 2 um) lowered it by 50 mV only and moved the nominal offset
-   to -26 nA at ss_cold, so it was not taken. The dip is left as it is,
-   printed as excursion_low_v by the wakeup bench, and the datasheet shows
-   the waveform.
+   to -26 nA at ss_cold, so it was not taken. The wake window below
+   mends the dip.
+
+OUT followed the next stage in power-down and dipped at wake-up
+   With the output stage off in power-down, OUT rested wherever the next
+   stage pulled it (0.7 mV with 2 pF and no resistor at ff_hot), and after
+   the edge it dipped to VREF - 0.51 V with the sum negative at
+   ff_cold_high and to VREF - 0.78 V from the capacitive rest; the wakeup
+   bench ran one sign into the resistive load only. A transmission gate on
+   ENB and ENBUF now holds OUT at VREF in power-down (about 6 kOhm against
+   120 nA of output-stage leakage at ff_hot). From the enable edge until an
+   RC delay in the bias block trips (0.7 to 1.05 us), a second gate
+   bypasses RT and an extra NBT-biased sink helps the output stage, so
+   the amplifier holds OUT near VREF as a follower while the synapses'
+   mirrors charge. The excursion bench runs both signs, with and without
+   the 100 kOhm, from power-up and after a 2 us sleep, and its row holds
+   OUT within VREF +- 0.3 V.
+   Four tries failed on the way. A delay taken from a copy of PB spread
+   2.8 to 1 between ss, 85 C and ff, 0 C, against 2 to 1 for the mirrors'
+   charging, so the delay is an RC. The output stage alone could not
+   absorb the 14 uA of surplus at ss_cold, hence the extra sink. A bypass
+   of 1 um / 2 um left OUT 0.1 V low at ss_hot, so it is 4 um / 8 um.
+   Holding the output stage off until NBT was up kept the first wake
+   within 0.12 V but made the second one dip to VREF - 0.29 V at ss_cold,
+   because the Miller capacitor charged during the hold, so that was
+   dropped. The first version of the window logic, run from VDD, drew
+   187 nA in power-down; it runs from VDDS now.
 
 Row
 ---
@@ -190,6 +298,19 @@ Magic's silent failures
    and Magic exits 0 after a Tcl error without writing a GDS. The script
    creates its cells with ``cellname create``, and ``make layout`` deletes
    the GDS first and fails when no new one is written.
+
+Variable names reused in the layout script
+   After the array was redrawn for the flipped followers, the first two
+   Magic runs stopped with ``key "" not known in dictionary`` and ``can't
+   set "line(IOUT)": variable isn't array`` and wrote no GDS, because the
+   new code reused ``ends`` and ``line``, which later code already uses.
+   The new variables have names of their own.
+
+Planted faults lost their context
+   After the redraw the faults check failed, because the Metal2 fault's
+   patch no longer applied. The three patches that touch the layout
+   script were rewritten on it, and each was applied to a copy and run
+   through DRC and LVS again.
 
 What extraction cost
    Against the array's schematic (``make schematic``), the extracted array
@@ -296,6 +417,17 @@ Bench mechanics
    integral is clipped to 20 kHz. Two copies of tia_ota and tia_feedback
    (one from the configuration, one from the deck's include) drew
    redefinition warnings, so the two are listed as cells.
+
+Timestep too small at the enable edge
+   After the flipped followers went in, the wakeup bench stopped with
+   'timestep too small' at the enable edge at tt and ff_cold_high, and the
+   excursion bench did so after the sleep at ss_cold. Small circuit
+   changes moved or removed the failure. Both benches now hold the step
+   to 10 ns.
+
+Parameters written with spaces
+   ``alterparam w0 = $sign * 0.1`` in the excursion bench silently ran the
+   wrong weights. The bench writes such lines without spaces.
 
 Warnings of the kit's resistor model
    The decks that repeat ``op`` after a change of their sources (the
