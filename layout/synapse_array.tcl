@@ -1,14 +1,15 @@
 # Synapse array layout
 
 # Finger sizes in um, from spice/*.spice
-set size(quad)     {w 1.7 l 10}
-set size(nmirror)  {w 3 l 10}
-set size(cascode)  {w 5 l 2}
-set size(pmirror)  {w 5.5 l 4.5}
-set size(shifter)  {w 6 l 2}
-set size(source)   {w 2 l 2}
-set size(follower) {w 3.92 l 1}
-set size(shunt)    {w 2 l 8}
+set size(quad)            {w 1.66 l 10}
+set size(nmirror)         {w 2.7 l 10}
+set size(cascode)         {w 5 l 2}
+set size(pmirror)         {w 5.5 l 4.5}
+set size(shifter)         {w 6 l 2}
+set size(source)          {w 2 l 2}
+set size(follower_source) {w 1.5 l 1.5}
+set size(follower)        {w 3.96 l 1}
+set size(shunt)           {w 2.5 l 10}
 
 # Quad terminals: drain, gate, source
 set quad(M1) {OP GP SP}
@@ -39,6 +40,10 @@ set strap(PB)   {24.5 0.6}
 set strap(VDDS) {54.0 1.2}
 
 # Drawing helpers
+
+proc size_of {device key} {
+    return [dict get $::size($device) $key]
+}
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200) / 200.0}]]
@@ -115,6 +120,11 @@ proc finger {x l nf k} {
 }
 proc gate_y {y w top} {
     return [expr {$top ? $y + $w / 2.0 + 0.22 : $y - $w / 2.0 - 0.22}]
+}
+
+# Distance from the first diffusion region of a device to its last
+proc extent {l nf} {
+    return [expr {$nf * ($l + 0.38)}]
 }
 
 # Short a one-finger dummy: join its gate contact row to both diffusion contacts
@@ -196,7 +206,7 @@ set pmirror_cell  [device sg13_lv_pmos {*}$size(pmirror) nf 8 topc 0 botc 1 conn
 set pdummy_cell   [device sg13_lv_pmos {*}$size(pmirror) nf 1 topc 0 botc 1]
 set shifter_cell  [device sg13_lv_pmos {*}$size(shifter) nf 2 topc 1 botc 0 conn_gates 1]
 set source_cell   [device sg13_lv_pmos {*}$size(source) nf 1 topc 0 botc 1]
-set source7_cell  [device sg13_lv_pmos {*}$size(source) nf 7 topc 1 botc 0 conn_gates 1]
+set source7_cell  [device sg13_lv_pmos {*}$size(follower_source) nf 7 topc 1 botc 0 conn_gates 1]
 set follower_cell [device sg13_lv_nmos {*}$size(follower) nf 4 topc 1 botc 0 conn_gates 1]
 set shunt_cell    [device sg13_lv_nmos {*}$size(shunt) nf 1 topc 1 botc 0]
 
@@ -214,15 +224,20 @@ ring 24.16 0.35 52.46 24.1
 for {set x 1.0} {$x < 52.0} {set x [expr {$x + 2.0}]} {
     stack $x 0.6 1 2
 }
-grid $quad_cell 1.7 10 1.5 2.38 3.9 $quad_grid [array get quad] $quad_tracks 0.6 23.85
-set quad_x [join_columns 1.5 10 $quad_tracks 11.0]
+set w [size_of quad w]
+set l [size_of quad l]
+grid $quad_cell $w $l 1.5 2.38 3.9 $quad_grid [array get quad] $quad_tracks 0.6 23.85
+set quad_x [join_columns 1.5 $l $quad_tracks 11.0]
 
 # The mirror grid's upper dummy row is shorted in place and tied to the VSS
 # tracks, because the top devices' row lies between it and the ring.
-grid $nmirror_cell 3 10 27.23 3.03 4.1 $nmirror_grid [array get nmirror] $nmirror_tracks 0.6 15.33
-set nmirror_x [join_columns 27.23 10 $nmirror_tracks 8.0]
+set w [size_of nmirror w]
+set l [size_of nmirror l]
+set top_row [expr {3.03 + 3 * 4.1}]
+grid $nmirror_cell $w $l 27.23 3.03 4.1 $nmirror_grid [array get nmirror] $nmirror_tracks 0.6 $top_row
+set nmirror_x [join_columns 27.23 $l $nmirror_tracks 8.0]
 foreach x [dict get $nmirror_x VSS] {
-    stack $x 16.78 1 3
+    stack $x [expr {$top_row + $w / 2.0 - 0.05}] 1 3
     wire metal3 0.3 $x 0.6 $x 5.0
     stack $x 0.6 2 3
 }
@@ -232,25 +247,27 @@ foreach x [dict get $nmirror_x VSS] {
 # tapped at its regions and at its tracks.
 set y 20.35
 set lines {NDA 18.55 NOA 19.75 IOUT 20.95 NM 22.15}
-foreach {x cell w nf drain source} [list \
-        30.62 $cascode2_cell 5 2 NM NDA \
-        38.31 $cascode4_cell 5 4 IOUT NOA \
-        46.0 $cascode2_cell 5 2 NM NDA] {
+foreach {x cell device nf drain source} [list \
+        30.62 $cascode2_cell cascode 2 NM NDA \
+        38.31 $cascode4_cell cascode 4 IOUT NOA \
+        46.0 $cascode2_cell cascode 2 NM NDA] {
+    set w [size_of $device w]
+    set l [size_of $device l]
     place $cell $x $y 1
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $drain : $source}]
-        set contact [region $x 2 $nf $k]
+        set contact [region $x $l $nf $k]
         stack $contact [dict get $lines $net] 1 2
         lappend taps($net) $contact
     }
-    set gate [finger $x 2 $nf 0]
+    set gate [finger $x $l $nf 0]
     stack $gate [gate_y $y $w 1] 1 2
     wire metal2 0.3 $gate [gate_y $y $w 1] $gate [dict get $lines NM]
     lappend taps(NM) $gate
 }
 foreach x {26.5 50.12} {
     place $ndummy_cell $x $y 1
-    dummy $x $y 5 2 1 23.85
+    dummy $x $y [size_of cascode w] [size_of cascode l] 1 23.85
 }
 foreach {net level} $lines {
     set span [lsort -real [concat $taps($net) [dict get $nmirror_x $net]]]
@@ -274,17 +291,19 @@ puts "synapse_array: drawing the level shifter"
 # Level shifter followers, each in its own well. The n-tap sits beside the
 # device and reaches the source on Metal2, over the drain column.
 set y 28.3
+set w [size_of shifter w]
+set l [size_of shifter l]
 foreach {x gate} {7.6 INP 16.51 INN} {
     place $shifter_cell $x $y 1
     rect nwell [expr {$x - 4.18}] 24.7 [expr {$x + 2.93}] 32.0
     tie nsd [expr {$x - 3.78}] [expr {$y - 2.9}] [expr {$x - 3.28}] [expr {$y + 2.9}]
     foreach k {0 2} {
-        wire metal1 0.26 [region $x 2 2 $k] $y [region $x 2 2 $k] 23.85
+        wire metal1 0.26 [region $x $l 2 $k] $y [region $x $l 2 $k] 23.85
     }
     stack $x [expr {$y + 2.0}] 1 2
     stack [expr {$x - 3.53}] [expr {$y + 2.0}] 1 2
     wire metal2 0.3 [expr {$x - 3.53}] [expr {$y + 2.0}] $x [expr {$y + 2.0}]
-    set label($gate) [list metal1 [finger $x 2 2 0] [gate_y $y 6 1]]
+    set label($gate) [list metal1 [finger $x $l 2 0] [gate_y $y $w 1]]
 }
 
 # Take GP from the first bridge, and GN from the second one clear of the OP and ON tracks
@@ -311,8 +330,8 @@ set bus {GP 26.1 GN 26.9 SP 27.7 SN 28.5}
 set y 30.1
 rect nwell 21.4 28.1 29.0 34.1
 foreach {x net} {23.4 GP 26.9 GN} {
-    lappend ends [rail_and_bus $source_cell $x $y 2 [dict get $bus $net]]
-    wire metal1 0.3 $x [gate_y $y 2 0] $x 24.8
+    lappend ends [rail_and_bus $source_cell $x $y [size_of source l] [dict get $bus $net]]
+    wire metal1 0.3 $x [gate_y $y [size_of source w] 0] $x 24.8
     stack $x 24.8 1 2
 }
 
@@ -320,25 +339,38 @@ puts "synapse_array: drawing the weight followers"
 
 # Each follower stack sits over its shunt, with the S region of both in line.
 # The stack's three inner regions are left open, so its four fingers are in series.
-foreach {x net node gate} {34.0 SP AP WP 42.93 SN AN WN} {
-    place $shunt_cell $x 26.5 1
-    wire metal1 0.26 [region $x 8 1 1] 26.5 [region $x 8 1 1] 23.85
-    set source [region $x 8 1 0]
-    set drain [expr {$source + 5.52}]
-    place $follower_cell [expr {$source + 2.76}] 30.5 1
-    set label($gate) [list metal1 [finger [expr {$source + 2.76}] 1 4 0] [gate_y 30.5 3.92 1]]
+# The shunts' top edge stays at 27.5 um, which keeps their gate rows clear of the stacks.
+set shunt_w [size_of shunt w]
+set shunt_l [size_of shunt l]
+set shunt_y [expr {27.5 - $shunt_w / 2.0}]
+set follower_w [size_of follower w]
+set follower_l [size_of follower l]
+set follower_y 30.5
+set source_y 36.4
+foreach {index net gate} {0 SP WP 1 SN WN} {
+    set source [expr {29.81 + $index * ([extent $shunt_l 1] + 0.55)}]
+    set x [expr {$source + [extent $shunt_l 1] / 2.0}]
+    place $shunt_cell $x $shunt_y 1
+    wire metal1 0.26 [region $x $shunt_l 1 1] $shunt_y [region $x $shunt_l 1 1] 23.85
+
+    set x [expr {$source + [extent $follower_l 4] / 2.0}]
+    set drain [region $x $follower_l 4 4]
+    place $follower_cell $x $follower_y 1
+    set label($gate) [list metal1 [finger $x $follower_l 4 0] [gate_y $follower_y $follower_w 1]]
 
     # S node down to its bus
-    stack $source 26.5 1 2
-    stack $source 30.5 1 2
-    wire metal2 0.3 $source 26.5 $source 30.5
+    stack $source $shunt_y 1 2
+    stack $source $follower_y 1 2
+    wire metal2 0.3 $source $shunt_y $source $follower_y
     stack $source [dict get $bus $net] 2 4
     lappend ends $source
 
     # A node from the shunt's gate through the stack's top region to the source row
-    stack $drain [gate_y 26.5 2 1] 1 2
-    stack $drain 30.5 1 2
-    wire metal2 0.3 $drain [gate_y 26.5 2 1] $drain 36.4
+    set gate_row [gate_y $shunt_y $shunt_w 1]
+    stack $drain $gate_row 1 2
+    stack $drain $follower_y 1 2
+    wire metal2 0.3 $drain $gate_row $drain $source_y
+    lappend drains $drain
 }
 
 # Metal4 buses from the quad's tracks to the level shifter and the followers
@@ -360,25 +392,33 @@ for {set x 2.0} {$x < $pitch - 1.0} {set x [expr {$x + 2.0}]} {
     stack $x 54.3 1 2
 }
 
-# Followers' current sources side by side: VDDS on even regions, A on odd ones
-set y 36.4
-foreach x {28.0 45.21} {
+# Followers' current sources side by side: VDDS on even regions, A on odd ones.
+# The first source's last region sits over the first follower's drain, and
+# each A line is drawn out to its drain wherever that falls.
+set y $source_y
+set w [size_of follower_source w]
+set l [size_of follower_source l]
+set left [expr {[lindex $drains 0] - [extent $l 7] / 2.0}]
+set right [expr {$left + [extent $l 7] + 0.55}]
+foreach x [list $left $right] drain $drains {
     place $source7_cell $x $y 1
     for {set k 0} {$k <= 7} {incr k} {
-        set contact [region $x 2 7 $k]
+        set contact [region $x $l 7 $k]
         if {$k % 2 == 0} {
             wire metal1 0.26 $contact $y $contact 34.45
         } else {
             stack $contact $y 1 2
         }
     }
-    wire metal2 0.3 [region $x 2 7 1] $y [region $x 2 7 7] $y
+    set start [expr {min([region $x $l 7 1], $drain)}]
+    set end [expr {max([region $x $l 7 7], $drain)}]
+    wire metal2 0.3 $start $y $end $y
 }
 
 # Join the two gate rows and take PB up from its strap, left of the A line
-set gate_row [gate_y $y 2 1]
-wire metal1 0.16 [region 28.0 2 7 7] $gate_row [region 45.21 2 7 0] $gate_row
-set gate [finger 28.0 2 7 0]
+set gate_row [gate_y $y $w 1]
+wire metal1 0.16 [region $left $l 7 7] $gate_row [region $right $l 7 0] $gate_row
+set gate [finger $left $l 7 0]
 stack $gate $gate_row 1 2
 wire metal2 0.3 $gate 24.8 $gate $gate_row
 
@@ -392,22 +432,24 @@ set line(ON)   53.55
 # A diode region meets the gate row one finger over, because a via right under
 # its contact column would be only 0.14 um from it.
 set x [expr {$pitch / 2.0}]
+set w [size_of pmirror w]
+set l [size_of pmirror l]
 foreach {y rail diode output} {41.82 45.95 OP IOUT 50.17 54.3 ON NM} {
     set diode_y $line($diode)
     set output_y $line($output)
     place $pmirror_cell $x $y 0
     foreach end {-22.51 22.51} {
         place $pdummy_cell [expr {$x + $end}] $y 0
-        dummy [expr {$x + $end}] $y 5.5 4.5 0 $rail
+        dummy [expr {$x + $end}] $y $w $l 0 $rail
     }
-    set gate [gate_y $y 5.5 0]
+    set gate [gate_y $y $w 0]
     for {set k 0} {$k <= 8} {incr k} {
-        set contact [region $x 4.5 8 $k]
+        set contact [region $x $l 8 $k]
         switch $k {
             1 - 7 {
                 stack $contact $y 1 2
                 wire metal2 0.3 $contact $gate $contact $diode_y
-                set tap [finger $x 4.5 8 [expr {$k == 1 ? 0 : 7}]]
+                set tap [finger $x $l 8 [expr {$k == 1 ? 0 : 7}]]
                 wire metal2 0.3 $contact $gate $tap $gate
                 stack $tap $gate 1 2
             }
