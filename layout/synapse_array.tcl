@@ -1,7 +1,7 @@
 # Synapse array layout
 
 # Finger sizes in um, from spice/*.spice
-set size(quad)            {w 1.66 l 10}
+set size(quad)            {w 3.32 l 10}
 set size(nmirror)         {w 2.7 l 10}
 set size(cascode)         {w 5 l 2}
 set size(pmirror)         {w 5.5 l 4.5}
@@ -24,9 +24,9 @@ set nmirror(BO) {NOA NM NOB}
 set nmirror(CO) {NOB NM VSS}
 
 # Common-centroid grids of two columns, bottom row first. The quad's OP devices
-# (M1, M3) and ON devices (M2, M4) alternate like a checkerboard, as do the two
-# sides of the mirror.
-set quad_grid    {{M1 M2} {M4 M3} {M3 M4} {M2 M1}}
+# (M1, M3) and ON devices (M2, M4) sit on the diagonals, and the two sides of the
+# mirror alternate like a checkerboard.
+set quad_grid    {{M1 M2} {M4 M3}}
 set nmirror_grid {{BO BD} {CD CO}}
 
 # Metal3 track of each net, as an offset from the centre of a grid column
@@ -226,7 +226,7 @@ for {set x 1.0} {$x < 52.0} {set x [expr {$x + 2.0}]} {
 }
 set w [size_of quad w]
 set l [size_of quad l]
-grid $quad_cell $w $l 1.5 2.38 3.9 $quad_grid [array get quad] $quad_tracks 0.6 23.85
+grid $quad_cell $w $l 1.5 3.2 5.4 $quad_grid [array get quad] $quad_tracks 0.6 23.85
 set quad_x [join_columns 1.5 $l $quad_tracks 11.0]
 
 # The mirror grid's upper dummy row is shorted in place and tied to the VSS

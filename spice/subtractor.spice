@@ -20,7 +20,9 @@ XMNO NM ON VDDS VDDS sg13_lv_pmos w=22u l=4.5u ng=4
 * The top device (W/L 10, four fingers) is a cascode for the bottom pair. At W/L 0.6 the quad's
 * common-mode current, which moves with the input and weight common modes, moved NM by 150 mV
 * and the offset by 35 nA; at W/L 10 the offset moves by 15 nA.
-XMDA NM NM NDA VSS sg13_lv_nmos w=20u l=2u ng=4
+* The diode side's top device is drawn as two two-finger devices at the ends of the row
+XMDA1 NM NM NDA VSS sg13_lv_nmos w=10u l=2u ng=2
+XMDA2 NM NM NDA VSS sg13_lv_nmos w=10u l=2u ng=2
 XMDB NDA NM NDB VSS sg13_lv_nmos w=2.7u l=10u ng=1
 XMDC NDB NM VSS VSS sg13_lv_nmos w=2.7u l=10u ng=1
 XMOA IOUT NM NOA VSS sg13_lv_nmos w=20u l=2u ng=4
