@@ -268,6 +268,32 @@ def test_bench_fit_reports_a_full_scale_miss():
     assert checks["error_pct"] == pytest.approx(100 * 0.03 / 1.03, rel=1e-3)
 
 
+def test_bench_fit_judges_full_scale_outside_the_fit():
+    # x^3 w^3 lies outside the model, so the fit leaves a miss at full
+    # scale (1.73 %) as long as the full-scale points stay out of the fit
+    runs, current, freq, density = bench_records(KNOWN)
+    x = np.array([point[0] for point in runs])
+    w = np.array([point[1] for point in runs])
+    current += 0.03 * x**3 * w**3
+    _, checks = modelbench.fit(runs, current, 53e3, freq, density)
+
+    # the same fit by hand, on the 7 x 7 grid alone
+    x, w = grid()
+    basis = np.column_stack([x * w, x**2 * w, x**3 * w, x * w**2,
+                             x * w**3])
+    target = KNOWN.current(x, w) + 0.03 * x**3 * w**3 - KNOWN.ioff
+    solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
+    x = np.array([0.1, 0.1, -0.1, -0.1])
+    w = np.array([0.1, -0.1, 0.1, -0.1])
+    basis = np.column_stack([x * w, x**2 * w, x**3 * w, x * w**2,
+                             x * w**3])
+    measured = KNOWN.current(x, w) + 0.03 * x**3 * w**3
+    predicted = basis @ solution + KNOWN.ioff
+    expected = 100 * np.max(np.abs(predicted / measured - 1))
+    assert expected > 1.0
+    assert checks["error_pct"] == pytest.approx(expected, rel=1e-6)
+
+
 def test_model_offset_row_sees_the_fitted_offset():
     rows = tomllib.loads((ROOT / "signoff/mimquad.toml").read_text())["spec"]
     row = next(row for row in rows if row["name"] == "model_offset")

@@ -14,7 +14,8 @@ from mimquad.model import Synapse
 from mimquad.modelbench import CELLS
 from mimquad.records import (AMPLITUDES, CORNERS, WEIGHTS, distribution,
                              main, millivolts, model_thd, read_sum,
-                             read_vectors, sum_errors_pct, worst, worst_cell)
+                             read_vectors, sum_errors_pct, transistor_section,
+                             worst, worst_cell)
 
 GENERATOR = ROOT / "tests" / "cases" / "make_ecg.py"
 
@@ -89,6 +90,19 @@ def test_worst_cell_is_the_highest_thd(order):
     assert value == -40.0
     assert amplitude == AMPLITUDES[corner[0]]
     assert weight == WEIGHTS[corner[1]]
+
+
+@pytest.mark.parametrize("row, column", [(2, 7), (7, 2), (0, 9)])
+def test_worst_cell_off_the_diagonal(row, column):
+    # the mirrored cell is the second highest, so a swap reads it or its
+    # amplitude and weight
+    table = np.full((AMPLITUDES.size, WEIGHTS.size), -60.0)
+    table[row, column] = -45.0
+    table[column, row] = -50.0
+    value, amplitude, weight = worst_cell(table)
+    assert value == -45.0
+    assert amplitude == AMPLITUDES[row]
+    assert weight == WEIGHTS[column]
 
 
 # weighted sum of the model
@@ -330,6 +344,22 @@ def test_report(sims, tmp_path, capsys):
     model = model_thd(TYPICAL, 0.08, 0.1)[2]
     assert spec_row.split()[1:] == [f"{model:.2f}", "-48.00",
                                     f"{model + 48:+.2f}"]
+
+
+def test_transistor_section_takes_sum_less_vref_off_the_difference():
+    inputs, weights = arrays(VECTORS[:2])
+    model = TYPICAL.row_output(inputs, weights)
+    # differences +1.0 and -0.8 mV, SUM - VREF +0.3 and +0.6 mV, so
+    # +0.7 and -1.4 mV without SUM - VREF
+    measured = model + np.array([1.0e-3, -0.8e-3])
+    summing = np.array([0.3e-3, 0.6e-3])
+    lines = transistor_section(TYPICAL, inputs, weights, measured, summing)
+    # full scale 4 RT G (100 mV)^2 = 221.75 mV, so 1 mV is 0.451 %
+    assert lines[-2] == ("The worst difference is +1.000 mV (+0.451 % of "
+                         "the full-scale sum 221.8 mV), and -1.400 mV "
+                         "without SUM - VREF.")
+    assert [line.split()[-1] for line in lines[-4:-2]] == ["+0.700",
+                                                          "-1.400"]
 
 
 def damage_model(sims, corner, text):
