@@ -52,7 +52,7 @@ offset300: venv layout
 	signoff sim signoff/mimquad.toml offset --corner tt --samples 300
 
 # Long THD records and the weighted sum on ECG-like features, from the model, outside CI
-CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold_high,ff_hot_wcs
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold_wcs
 records: venv layout
 	$(PYTHON) tests/cases/make_ecg.py
 	signoff sim benches/records.toml model thd --corner $(CORNERS)

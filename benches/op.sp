@@ -21,6 +21,7 @@ let overdrive_min = vector(5)
 let overdrive_max = vector(5)
 let follower_min = vector(5)
 let source_margin = vector(5)
+let top_margin = vector(5)
 
 * Run zero input, then the four full-scale quadrants on every synapse
 let point = 0
@@ -60,6 +61,7 @@ foreach xin 0 0.1 0.1 -0.1 -0.1
   let odmax = 0
   let fmin = 1
   let smin = 1
+  let tmin = 1
   foreach k 0 1 2 3
     * Print the synapse nodes
     print v(xsyn{$k}.gp) v(xsyn{$k}.gn) v(xsyn{$k}.sp) v(xsyn{$k}.sn) v(xsyn{$k}.op) v(xsyn{$k}.on)
@@ -74,7 +76,9 @@ foreach xin 0 0.1 0.1 -0.1 -0.1
     foreach side p n
       let top_q = @n.xsyn{$k}.xfollow.xfollow{$side}.xmf1.nsg13_lv_nmos[vds] - @n.xsyn{$k}.xfollow.xfollow{$side}.xmf1.nsg13_lv_nmos[vdss]
       let source_q = abs(@n.xsyn{$k}.xfollow.xfollow{$side}.xmb.nsg13_lv_pmos[vds]) - abs(@n.xsyn{$k}.xfollow.xfollow{$side}.xmb.nsg13_lv_pmos[vdss])
-      let smin = min(smin, min(top_q, source_q))
+      echo "synapse $k follower $side: XMF1 margin $&top_q V, XMB margin $&source_q V"
+      let tmin = min(tmin, top_q)
+      let smin = min(smin, source_q)
     end
     foreach m 1 2 3 4
       * Print each quad device: current, overdrive, margin of VDS over its saturation voltage
@@ -92,16 +96,25 @@ foreach xin 0 0.1 0.1 -0.1 -0.1
   let overdrive_max[point] = odmax
   let follower_min[point] = fmin
   let source_margin[point] = smin
+  let top_margin[point] = tmin
   let point = point + 1
 end
 
-* Summarise: overdrive and follower current at zero input, drain margin over every point
+* Summarise: overdrive and follower current at zero input, overdrive at the four
+* quadrants, and the margins over every point
 let quad_margin_mv = vecmin(quad_margin) * 1000
 let overdrive_low_v = overdrive_min[0]
 let overdrive_high_v = overdrive_max[0]
+let overdrive_peaks = vector(4)
+let overdrive_peaks = overdrive_min[1,4]
+let overdrive_peak_low_v = vecmin(overdrive_peaks)
+let overdrive_peaks = overdrive_max[1,4]
+let overdrive_peak_high_v = vecmax(overdrive_peaks)
 let follower_min_ua = follower_min[0] * 1e6
 let follower_full_scale_ua = vecmin(follower_min) * 1e6
-let follower_margin_mv = vecmin(source_margin) * 1000
-print quad_margin_mv overdrive_low_v overdrive_high_v follower_min_ua follower_full_scale_ua follower_margin_mv
+let source_margin_mv = vecmin(source_margin) * 1000
+let top_margin_mv = vecmin(top_margin) * 1000
+print quad_margin_mv overdrive_low_v overdrive_high_v overdrive_peak_low_v overdrive_peak_high_v
+print follower_min_ua follower_full_scale_ua source_margin_mv top_margin_mv
 .endc
 .end

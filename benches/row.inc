@@ -1,9 +1,10 @@
 * Row fixture: sources and load
 
-* Synapse inputs x and weights w, differential, in volts, around their common modes
-.param icm=0.3 wcm=0.8
+.include $ROOT/benches/common_mode.inc
+
 * Reference away from mid-supply, for its tolerance
 .param vrefshift=0
+* Synapse inputs x and weights w, differential, in volts, around their common modes
 .param x0=0 x1=0 x2=0 x3=0 w0=0 w1=0 w2=0 w3=0
 * Sine and AC drive on x0
 .param xamp=0 xfreq=1k xac=0

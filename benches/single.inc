@@ -1,6 +1,7 @@
 * One-synapse fixture: the bias, synapse 0 of the array and the TIA of the row
 
-.param icm=0.3 wcm=0.8 vrefshift=0 x0=0 w0=0 enstart={vdd} tenable=1
+.include $ROOT/benches/common_mode.inc
+.param vrefshift=0 x0=0 w0=0 enstart={vdd} tenable=1
 
 * Supply, reference behind 10 kOhm, enable with a 1 ns edge behind 1 kOhm
 vdd vdd 0 {vdd}

@@ -4,7 +4,8 @@
 .include $ROOT/spice/bias.spice
 .include $ROOT/spice/tia.spice
 
-* Input and weight of every synapse, differential
+* Input and weight of every synapse, differential, around the common modes
+.include $ROOT/benches/common_mode.inc
 .param xin=0 win=0
 
 * Supply, reference behind 10 kOhm, enable high
@@ -15,10 +16,10 @@ ven en_s 0 {vdd}
 ren en_s en 1k
 
 * Inputs and weights through 1 kOhm, shared by the four synapses
-vinp inp_s 0 {0.3+xin/2}
-vinn inn_s 0 {0.3-xin/2}
-vwp wp_s 0 {0.8+win/2}
-vwn wn_s 0 {0.8-win/2}
+vinp inp_s 0 {icm+xin/2}
+vinn inn_s 0 {icm-xin/2}
+vwp wp_s 0 {wcm+win/2}
+vwn wn_s 0 {wcm-win/2}
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 rwp wp_s wp 1k

@@ -90,6 +90,60 @@ Follower starved at full scale and off the nominal common modes
    where the stack as a whole keeps 0.27 V (``follower_margin_mv`` of the
    op bench); the follower's current and the overdrive rows hold there.
 
+Quad drawn in narrow fingers
+   The layout script drew each quad device as two 1.66 um / 10 um fingers
+   while ``spice/core.spice`` wrote one 3.32 um finger, which LVS matches
+   because it compares total width. Written as drawn, the narrow fingers
+   lowered G by 2.3 % (full-scale error 3.10 % against 0.79 % at tt) and
+   raised the quad's threshold, so the least overdrive at zero input fell
+   from 0.0708 to 0.0599 V at ss, 85 C with the inputs 25 mV low and the
+   weights 25 mV high, under the 0.07 V of its row (op bench, schematic
+   synapse). The overdrive then spanned 134 mV over the corners and the
+   common-mode square, wider than the 130 mV window. The quad is now drawn
+   as one 3.32 um / 10 um finger a device in a two-by-two common-centroid
+   grid (OP devices M1 and M3 on one diagonal), DRC and LVS clean, and the
+   schematic says exactly that. The overdrive spans 0.0708 to 0.1989 V
+   again, and the full-scale error is 0.75 % at tt (``signoff sim
+   signoff/mimquad.toml fullscale --corner tt``). A test reads every
+   device's finger width, length and count from the layout script and
+   compares them with ``spice/``.
+
+Follower stack's top device out of saturation
+   The op bench prints the saturation margin of each weight follower's
+   PMOS source (XMB) and of its stack's top device (XMF1) over the five
+   corners, five common-mode points and the four full-scale quadrants.
+   XMF1 runs 58.6 mV short at ss, 85 C with the inputs 25 mV low and the
+   weights 25 mV high, at the quadrant where the weight pin sits 50 mV
+   higher still. XMB keeps 7.0 mV at ff, 85 C with the inputs high and the
+   weights low. The shunt's gate A must lie between the weight less the
+   stack's threshold and VDDS less XMB's saturation voltage, and it sits at
+   the shunt's VGS, which follows the shunt current: the PB copies spread
+   that current 2.7 to 1 over the corners, the shunt is in triode at
+   ff, 85 C (VDS near 0.26 V), and the quad draws less from a follower
+   node exactly when its weight rises. At the two worst points the margins
+   add up to -52 mV, so a shunt size can only move the shortfall from one
+   device to the other. Four tries, each with the op bench at the five
+   CI corners over the five common-mode points (the first two and the
+   fourth with the quad still in two narrow fingers):
+
+   1. Shunt 1.5 um / 10 um: XMF1 +59 mV at worst, XMB -110 mV (ff, 85 C).
+   2. Shunt 5 um / 10 um: XMF1 -157 mV, XMB +378 mV.
+   3. PB copies at half the current density (L halved on the PB diode,
+      its copies and the NBT copy, the divider trimmed to keep the
+      currents): XMF1 -51.7 mV, XMB +15.8 mV, and the greatest overdrive
+      at zero input rose to 0.2038 V, out of its window.
+   4. The divider's NMOS stack replaced by an rppd (a flatter bias):
+      the follower current spread fell to 5.6 to 10 uA, but the overdrive
+      spread to 0.047 to 0.215 V, because the PB current no longer offsets
+      the PMOS threshold, and XMF1 and XMB read -48 and -53 mV.
+
+   None is taken. The row on XMF1 stays unmet at -58.6 mV with the shunt at
+   2.5 um / 10 um, and is listed as out of reach in this topology. Holding
+   both devices in saturation over the weight's range needs a level shift
+   between the follower's drain and the shunt's gate, which is a change of
+   the follower's architecture. The THD, full-scale and mac rows hold at
+   the same points.
+
 Offset moved with the common modes
    With the NMOS mirror's top devices at 6 um / 10 um, the quad's
    common-mode current moved NM by 150 mV over the common-mode square,
@@ -271,6 +325,16 @@ Largest full-scale swing
    the 0.27 V that leaves 10 % of the specification's 0.30 V. RT was cut to
    53 kOhm, which gives 0.269 V there and 0.118 V at the smallest crossing
    (ss, 85 C, 1.14 V with the fast passives).
+
+Largest full-scale swing with slow passives
+   With flipped followers G follows the quad's K' fully, so it is highest
+   at ff, 0 C, where RT (53 kOhm) with the slow passives gave a swing of
+   0.298 V over the common-mode square on the extracted array, 2 mV from
+   the specification's 0.30 V. RT is now 48 kOhm (l = 95 um), and
+   ff, 0 C, 1.26 V with the slow passives is a CI corner (ff_cold_wcs).
+   The mac bench reads 0.276 V there at worst and 0.105 V at the least
+   (ff, 85 C, inputs 25 mV low and weights 25 mV high), from the mac rows
+   at l = 97 um scaled to 95 um and then rerun in ``signoff run``.
 
 Layout
 ------

@@ -38,8 +38,7 @@ SCRIPT = "doc/plots.py"
 SIZE = (6.4, 4.0)
 DPI = 100
 MAX_BYTES = 150_000
-CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high",
-                "ff_hot_wcs")
+CORNER_ORDER = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_wcs")
 COLOURS = ("#1f4e9c", "#c0392b", "#e08a1e", "#2e8b57", "#7b4fa0", "#555555")
 DASHES = ("-", "--", ":", "-.", (0, (5, 1, 1, 1)), (0, (1, 2)))
 MARKERS = ("o", "s", "^", "D", "v", "x")

@@ -18,11 +18,11 @@ sys.path.insert(0, str(ROOT))
 from mimquad import RecordError  # noqa: E402
 from mimquad.model import read_figures  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high", "ff_hot_wcs")
-# Rows run over the common-mode square name each point after the corner
-NOMINAL = "icm=0.3 wcm=0.8"
-SQUARE = [f"icm={icm} wcm={wcm}" for icm in ("0.275", "0.3", "0.325")
-          for wcm in ("0.775", "0.8", "0.825")]
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_wcs")
+# Rows run over the common-mode square name each point after the corner: the centre
+# and the four corners of the square
+NOMINAL = "cmpoint=0"
+SQUARE = [f"cmpoint={point}" for point in range(5)]
 EXTRACTED = "signoff run, extracted"
 MODEL = "signoff run, model fitted to the extraction"
 SCHEMATIC = "signoff run, schematic bias and TIA"

@@ -19,7 +19,7 @@ from mimquad.modelbench import (deck_cells, environment, fixture,  # noqa: E402
 from mimquad.post import Parser  # noqa: E402
 from mimquad.raw import gather, read_raw  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_high", "ff_hot_wcs")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold_wcs")
 SYNAPSES = 4
 FULL_SCALE = 0.1
 

@@ -37,7 +37,7 @@ XWOUT OUT VSS cparasitic c=10f
 .ends tia_ota
 
 .subckt tia_feedback VDD VSS SUM OUT VREF ENBUF ENB WAKE WAKEB
-XRT OUT FB VSS rppd w=0.5u l=104u b=0 $ RT, 53 kOhm at tt, set by l alone for a largest full-scale swing of 0.27 V (ff, 0 C, 1.26 V)
+XRT OUT FB VSS rppd w=0.5u l=95u b=0 $ RT, 48 kOhm at tt, set by l alone for a largest full-scale swing under 0.28 V (ff, 0 C, 1.26 V, slow passives)
 XCF OUT FB cap_cmim w=24u l=24u $ 0.86 pF, feedback corner near 3.5 MHz
 
 * Feedback switch
