@@ -304,6 +304,38 @@ OUT followed the next stage in power-down and dipped at wake-up
    dropped. The first version of the window logic, run from VDD, drew
    187 nA in power-down; it runs from VDDS now.
 
+Output sink short at ss, 0 C
+   With RT cut to 48 kOhm and the inputs 25 mV high, four synapses at
+   negative full scale at ss, 0 C, 1.14 V ask the output stage to sink
+   about 8.4 uA (5.5 uA through RT and 2.6 uA into the 100 kOhm load).
+   The seven-finger sink carried little more, so the output PMOS was
+   nearly off, and the mac bench's operating point there fell back to a
+   transient and failed (mac and thd logs at ss_cold showed gmin and source
+   stepping failures; with RT at 53 kOhm the same point read -0.212 V
+   against +0.273 V, which is clipping). The node that the solver could
+   not place was OUT with the first-stage output X. The sink now has nine
+   NBT fingers, and every operating point of the mac, thd and stability
+   benches converges without the transient fallback. The sink's extra
+   leakage from OUT in power-down raised the power-down total from 186 to
+   212 nA at ff_hot, over its 200 nA row, which is listed as open. Three
+   tries failed on the way (``signoff sim`` of mac, powerdown and stability
+   at the corners named):
+
+   1. Eight fingers: 199 nA in power-down, and the mac bench at ss_cold
+      with the inputs high and the weights low still failed its operating
+      point.
+   2. Nine fingers over an NMOS switch on ENBUF (5 um / 0.5 um), so that
+      the off sink leaks as a stack: 121 nA in power-down, but the mac
+      bench at ss_cold found wrong operating points (0.182 V for 0.243 V)
+      and needed source stepping.
+   3. Seven fingers with the NBT line at 1.5 times its current: the sink
+      was strong enough, but the TIA's phase margin fell to 30 degrees at
+      ff, 0 C, 1.26 V with the slow passives.
+
+   The mac bench also walks every weight from +100 mV to -100 mV in 50 mV
+   steps, each operating point from the last, as it walks the positive
+   full scale up from zero.
+
 Row
 ---
 

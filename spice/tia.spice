@@ -12,7 +12,7 @@ XM4 X D VDDT VDD sg13_lv_pmos w=6u l=4u ng=1 $ matches XM3
 
 * Output stage
 XM5 OUT X VDDT VDD sg13_lv_pmos w=12u l=0.5u ng=1 $ 16 times XM4's W/L, so it carries XM6's current with X near the level of D; short for gm
-XM6 OUT NBT VSS VSS sg13_lv_nmos w=14u l=2u ng=7 $ seven NBT fingers, 16 uA, still 9 uA at ss, 1.14 V against 7 uA of peak load
+XM6 OUT NBT VSS VSS sg13_lv_nmos w=18u l=2u ng=9 $ nine NBT fingers, 20 uA; at ss, 0 C with seven, OUT could not sink the 8.4 uA of negative full scale with the inputs 25 mV high
 
 * Output stage hold-off
 * Holds X at VDDT while the enable is low, so the output PMOS stays off as VDDT rises ahead of NBT

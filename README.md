@@ -59,7 +59,7 @@ The four synapses (blocks 1 to 4) are drawn by `layout/synapse_array.tcl`, which
 
 | Group | Arrangement |
 |---|---|
-| quad | two 2.7 um / 10 um fingers a device in a 2 by 4 common-centroid grid, OP devices (M1, M3) on one diagonal, dummy rows at both ends, a substrate ring |
+| quad | one 3.32 um / 10 um finger a device in a 2 by 2 common-centroid grid, OP devices (M1, M3) on one diagonal, dummy rows at both ends, a substrate ring |
 | NMOS mirror | the two sides' stacks interleaved in the same kind of grid, dummy rows at both ends, a ring shared with the quad's |
 | PMOS mirrors | one eight-finger row a mirror, diode and output in the order ABBA, shorted dummies at both ends, both rows in the VDDS well |
 | level shifter | each follower in an n-well of its own, its n-tap wired to its source; the two current sources in a pocket of the VDDS well |
