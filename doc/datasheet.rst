@@ -5,7 +5,7 @@ mimquad is a hard analog macro on IHP SG13G2 that computes a four-term weighted 
 
     OUT - VREF = RT (I0 + I1 + I2 + I3),   Ik = G xk wk
 
-G is near 100 uA/V^2 and RT near 53 kOhm at the typical corner, so one synapse at x = w = +100 mV gives about 1 uA and four synapses at full scale move OUT by about 0.21 V. A positive product raises OUT. The macro uses sg13_lv devices only and has no trim.
+G is near 100 uA/V^2 and RT near 48 kOhm at the typical corner, so one synapse at x = w = +100 mV gives about 1 uA and four synapses at full scale move OUT by about 0.19 V. A positive product raises OUT. The macro uses sg13_lv devices only and has no trim.
 
 Connecting the macro
 --------------------
@@ -58,9 +58,14 @@ tt            tt       1.20      27           typical
 ss_cold       ss       1.14      0            wcs
 ss_hot        ss       1.14      85           wcs
 ff_hot        ff       1.26      85           bcs
-ff_cold_high  ff       1.26      0            bcs
-ff_hot_wcs    ff       1.26      85           wcs
+ff_cold_wcs   ff       1.26      0            wcs
 ============  =======  ========  ===========  ================
+
+.. note::
+
+   The tables below are from the run before the synapse was settled, with RT at 53 kOhm and the
+   corners ff_cold_high and ff_hot_wcs in place of ff_cold_wcs. The worst-corner figures of the
+   settled row are in the README and the design notes, under "Settled synapse: worst-corner figures".
 
 .. include:: characteristics.rst
 

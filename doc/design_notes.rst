@@ -332,9 +332,13 @@ Output sink short at ss, 0 C
       was strong enough, but the TIA's phase margin fell to 30 degrees at
       ff, 0 C, 1.26 V with the slow passives.
 
-   The mac bench also walks every weight from +100 mV to -100 mV in 50 mV
-   steps, each operating point from the last, as it walks the positive
-   full scale up from zero.
+   A version of the mac bench that walked the sources to full scale in
+   steps was tried and dropped, because ngspice began every step with gmin
+   stepping again and the figures did not move. One operating point still
+   needs source stepping after gmin stepping fails: the negative full scale
+   at ss_cold with the inputs 25 mV low and the weights 25 mV high (mac
+   bench), which then converges to the expected -0.2156 V. No bench of the
+   CI run falls back to a transient operating point.
 
 Row
 ---
@@ -364,9 +368,84 @@ Largest full-scale swing with slow passives
    0.298 V over the common-mode square on the extracted array, 2 mV from
    the specification's 0.30 V. RT is now 48 kOhm (l = 95 um), and
    ff, 0 C, 1.26 V with the slow passives is a CI corner (ff_cold_wcs).
-   The mac bench reads 0.276 V there at worst and 0.105 V at the least
-   (ff, 85 C, inputs 25 mV low and weights 25 mV high), from the mac rows
-   at l = 97 um scaled to 95 um and then rerun in ``signoff run``.
+   In the clean-clone CI run the mac rows read 0.2766 V there at worst
+   (inputs 25 mV high, weights 25 mV low) and 0.1055 V at the least
+   (ff, 85 C, inputs 25 mV low and weights 25 mV high), extracted. A first
+   cut to 49 kOhm (l = 97 um) read 0.2817 V at ff_cold_wcs.
+
+Settled synapse: worst-corner figures
+   The clean-clone run of ``.ci/run`` after the synapse was settled (quad
+   as drawn, RT at 48 kOhm, nine output sink fingers, five corners and five
+   common-mode points) gave these worst-corner figures, the array extracted
+   and the op and follower_loop rows on the schematic synapse. They are the
+   baseline for later changes.
+
+   ======================  ===========================  =============  =======================  ================
+   Row                     Limit                        Worst          Where                    Status
+   ======================  ===========================  =============  =======================  ================
+   fullscale               at most 10                   0.73789 %      tt                       met
+   mac                     at least 0.1, at most 0.3    0.1187 V       ff_hot                   met
+   thd                     at most -30                  -54.395 dB     ss_cold                  met
+   thd_stretch             at most -40                  -54.395 dB     ss_cold                  met (stretch)
+   bandwidth               at least 100                 790.84 kHz     ss_hot                   met
+   noise                   at most 4                    1.1486 nA rms  ff_cold_wcs              met
+   noise_stretch           at most 2                    1.1486 nA rms  ff_cold_wcs              met (stretch)
+   offset                  at most 60                   32.124 nA      tt, sigma of 30 samples  met
+   power                   at most 240                  173.5 uW       tt                       met
+   powerdown               at most 200                  23.564 nA      ff_hot                   met
+   wakeup                  at most 20                   1.8137 us      ss_hot                   met
+   stability               at least 45                  57.274 deg     ff_cold_wcs              met
+   model                   at most 5                    0.48934 %      ss_cold                  met
+   op_quad_margin          at least 0                   78.394 mV      ss_cold cmpoint=3        met
+   op_overdrive_low        at least 0.07                0.070803 V     ss_hot cmpoint=2         met
+   op_overdrive_high       at most 0.2                  0.19893 V      ff_cold_wcs cmpoint=3    met
+   op_follower             at least 3.5                 4.2337 uA      ss_hot cmpoint=3         met
+   op_follower_full_scale  at least 3.5                 4.1807 uA      ss_cold cmpoint=3        met
+   op_source_margin        at least 0                   6.9672 mV      ff_hot cmpoint=3         met
+   op_top_margin           at least 0                   -58.643 mV     ss_hot cmpoint=2         missed
+   follower_loop           at least 45                  54.498 deg     ss_cold cmpoint=2        met
+   op_overdrive_peak_low   at least -0.04               -0.02563 V     ss_hot cmpoint=2         met
+   op_overdrive_peak_high  at most 0.31                 0.29208 V      ff_cold_wcs cmpoint=3    met
+   thd_common_mode         at most -30                  -51.239 dB     ss_cold cmpoint=2        met
+   stability_common_mode   at least 45                  55.002 deg     ff_cold_wcs cmpoint=2    met
+   odd_input               at most 30                   20.236 nA      tt, sigma of 30 samples  met
+   odd_weight              at most 30                   18.239 nA      tt, sigma of 30 samples  met
+   mac_positive            at least 0.1, at most 0.3    0.10603 V      ff_hot cmpoint=2         met
+   mac_negative            at least -0.3, at most -0.1  -0.10548 V     ff_hot cmpoint=2         met
+   offset_nominal          at least -20, at most 20     -17.081 nA     ss_cold cmpoint=3        met
+   offset_nominal_stretch  at least -10, at most 10     -17.081 nA     ss_cold cmpoint=3        missed (stretch)
+   model_offset            at least -20, at most 20     11.751 nA      ff_cold_wcs              met
+   powerdown_total         at most 200                  212.13 nA      ff_hot                   missed
+   wakeup_excursion        at most 0.3                  0.27806 V      ss_cold                  met
+   ======================  ===========================  =============  =======================  ================
+
+   Against the run before this work, at the corners and common-mode
+   points that both share: the offset sigma reads 32.1 nA against 23.4 nA
+   and odd_weight 18.2 against 12.4 nA. A 30-sample sigma has a standard
+   error near 13 %, and the draws moved with the device count of the
+   netlist. The schematic gives 32.0 nA with the quad in one finger and
+   29.1 nA with it in two (``signoff sim signoff/mimquad.toml offset odd
+   --corner tt --schematic``), and 300 samples gave 30.3 nA before this
+   work. The nominal offset reads -17.1 nA at ss_cold with the inputs high
+   and the weights low, within its +-20 nA row. The stability row's worst,
+   57.3 degrees, is at the new corner ff_cold_wcs, where the slow passives
+   raise RZ and crossover sits near 13 MHz; at the shared corners the
+   least is 70.5 degrees (ss_cold, inputs high, weights low). Power rose
+   from 163 to 173.5 uW with the two sink fingers.
+
+CI time
+   The clean-clone ``.ci/run`` took 17 min 5 s on 8 cores, against a
+   target of 9 minutes: the mimquad configuration's rows took 699 s and
+   its faults 218 s. The longest benches are the model bench (about 170 s
+   a corner, run again at every corner by the mirror fault, because every
+   one of its 53 operating points starts with gmin stepping), the
+   excursion bench (four 50 us transients a corner) and the stability
+   bench (25 runs). Five corners and five common-mode points replaced six
+   corners and nine points, which cut the runs of each common-mode row
+   from 54 to 25, but the new rows (the follower margins, the overdrive at
+   the peaks, THD and stability over the square) and the walk through
+   stepping made up much of it. The target is missed and is left for the
+   wake-up work, which rewrites the excursion bench.
 
 Layout
 ------

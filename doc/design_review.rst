@@ -16,8 +16,9 @@ Each finding has been fixed in the architecture, the circuit, the benches,
 the measurement code or the model. The table
 names the run or test that covers each one. Runs named ``signoff run`` are the
 CI runs of ``signoff/mimquad.toml`` (the drawn array extracted, the bias and
-the TIA on the schematic) at the corners tt, ss_cold, ss_hot, ff_hot,
-ff_cold_high and ff_hot_wcs, and of ``signoff/synapse_array.toml`` at tt,
+the TIA on the schematic) at the corners tt, ss_cold, ss_hot, ff_hot and
+ff_cold_wcs (before the synapse was settled, ff_cold_high and ff_hot_wcs in
+place of ff_cold_wcs), and of ``signoff/synapse_array.toml`` at tt,
 ss_cold, ss_hot and ff_hot. Runs named ``make crossings`` use
 ``benches/crossings.toml`` outside CI. Tests named pytest are in ``tests/``.
 
