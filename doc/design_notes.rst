@@ -340,6 +340,39 @@ Output sink short at ss, 0 C
    bench), which then converges to the expected -0.2156 V. No bench of the
    CI run falls back to a transient operating point.
 
+Operating points need stepping
+   Every operating point of every bench starts with gmin stepping, because
+   Newton's method from 0 V overshoots in the kit's compiled PSP and r3_cmc
+   models, which limit no step; one PMOS diode fed by 2 uA already fails at
+   ss_cold alone. At ss_cold the gmin steps also hold the delay node DLY of
+   the wake window near 0 V (its only DC path is the 744 kOhm delay
+   resistor), so WAKE rises, the RT bypass and the extra sink turn on, and
+   the gmin-loaded row folds: OUT jumps 0.35 V between 4.76 and 4.74 uS of
+   gmin, where dynamic gmin stepping stalls. Options (itl2, gminsteps,
+   gminfactor, gshunt) and a shorter delay resistor only moved the failures
+   between runs. The "vmax" warnings of the rppd model mark Newton iterates
+   above the model's default of 9.9e9 V, not a real voltage. Before the
+   output sink grew, the mac figure at ss_cold with the inputs high and the
+   weights low (-0.212 V) came from the transient fallback. A start from a
+   power-up transient (enable low from 0 V, then the edge, as the wakeup
+   bench runs) clears the thd and mac logs at every corner and common-mode
+   point in scratch copies and gives the same figures to five digits, but
+   it lengthens both benches and was not taken here. The op, bandwidth and
+   stability benches need an operating point for their analyses, and no
+   start was found for them in ngspice.
+   The row has one operating point. ``benches/supply_sweep.sp`` (``signoff
+   sim benches/records.toml supply_sweep --corner ss_cold,ff_hot``, outside
+   CI) sweeps VDD up from 0 V and down again and compares 32 main nodes
+   with a fresh operating point at the full supply. The end of the sweep
+   agrees with the operating point to 2e-6 mV at ss_cold and 1.5e-5 mV at
+   ff_hot, and the two sweeps agree within 0.0025 mV above half the
+   supply. Below it they differ by up to 35 mV at 0.2 V of supply at
+   ss_cold, where every device is in subthreshold; the start of that
+   sweep at VDD = 0 needed the transient fallback. A power-up transient
+   and the operating point at ff_hot, run in a scratch copy before the
+   output sink grew,
+   with every synapse at full scale agree on 19 nodes to 1 uV.
+
 Row
 ---
 
@@ -446,6 +479,28 @@ CI time
    the peaks, THD and stability over the square) and the walk through
    stepping made up much of it. The target is missed and is left for the
    wake-up work, which rewrites the excursion bench.
+
+Crossings after settling
+   ``make crossings`` on the settled row (extracted array, op on the
+   schematic synapse, 9 min 35 s) found four rows missed at crossings,
+   none of them mended here:
+
+   - mac: 0.0796 V at ff, 85 C, 1.14 V with the inputs 25 mV low and the
+     weights 25 mV high, under the 0.10 V floor. The largest swing over
+     the CI corners is 0.2766 V, so G RT spreads 3.5 to 1 over the
+     crossings and the square, more than the 3 to 1 that the 0.10 to
+     0.30 V window allows; no RT holds both.
+   - op_overdrive_low: 0.0358 V at the same crossing and point.
+   - op_overdrive_peak_low: -0.059 V at sf, 85 C, 1.14 V, same point.
+   - op_top_margin: -105.6 mV at fs, 85 C, 1.14 V, same point.
+
+   Every other row held: the least phase margin is 84.2 degrees
+   (ff_cold_high, stability over the square), the follower loop 53.0
+   degrees (sf_cold), the longest wake-up 1.59 us (ff_hot_wcs), the largest
+   excursion 0.232 V (fs_cold), the least drain margin 64.9 mV (fs_cold)
+   and the nominal offset 12.8 nA at most (ff_cold_high). No crossing run
+   fell back to a transient operating point. The four misses are listed in
+   ``signoff/pending``.
 
 Layout
 ------

@@ -20,32 +20,49 @@ Full scale is +-1 uA a synapse at +-100 mV on input and weight (G = 100 uA/V^2).
 
 The user guide of the macro, with its ports, operating conditions, characteristics per corner and curves, is the [datasheet](doc/datasheet.rst).
 
-Every row that runs a synapse simulates the extraction of the drawn array (`build/layout/synapse_array.gds`, wiring capacitance only) beside the schematic bias and TIA. Each cell gives the extracted figure from `signoff run signoff/mimquad.toml`, the CI run, and after the slash the figure from `make schematic`, the same benches on the array's schematic. Figures at corners that a row does not hold are left out. The op rows probe device currents and inner nodes, which an extraction does not keep, so they run the schematic synapse in both runs.
+Every row that runs a synapse simulates the extraction of the drawn array (`build/layout/synapse_array.gds`, wiring capacitance only) beside the schematic bias and TIA; the op and follower_loop rows run the schematic synapse, because they probe device currents and inner nodes. The table gives each row of `signoff/mimquad.toml` at its worst corner and common-mode point, from the clean-clone run of `.ci/run` on 8 cores (17 min 5 s). The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, slow passives), ss_hot (1.14 V, 85 C, slow passives), ff_hot (1.26 V, 85 C, fast passives) and ff_cold_wcs (1.26 V, 0 C, slow passives). cmpoint selects the common modes: 0 is the centre (0.3 V and 0.8 V), and 1 to 4 the corners of the +-25 mV square (1 both low, 2 inputs low and weights high, 3 inputs high and weights low, 4 both high).
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | ff_cold_high | ff_hot_wcs |
-|---|---|---|---|---|---|---|---|
-| Full scale of one synapse, worst of four quadrants (%) | at most 10 at tt | 1.69 / 1.74 | | | | | |
-| Four synapses at full scale, OUT - VREF (V), + | 0.10 to 0.30 | 0.214 / 0.212 | 0.228 / 0.222 | 0.148 / 0.148 | 0.156 / 0.156 | 0.258 / 0.257 | 0.191 / 0.191 |
-| Four synapses at full scale, OUT - VREF (V), - | -0.30 to -0.10 | -0.215 / -0.215 | -0.232 / -0.228 | -0.149 / -0.149 | -0.153 / -0.155 | -0.258 / -0.259 | -0.187 / -0.189 |
-| THD of one synapse, 1 kHz, 80 mV, w = +100 mV (dB) | at most -30 | -48.0 / -48.4 | -44.4 / -44.8 | -46.7 / -47.2 | -50.2 / -50.6 | -49.6 / -50.0 | -50.2 / -50.6 |
-| -3 dB bandwidth, input to OUT (kHz) | at least 100 | 1093 / 1129 | 877 / 897 | 686 / 709 | 1088 / 1136 | 1526 / 1579 | 935 / 968 |
-| Output noise current of one synapse, 1 Hz to 20 kHz, worst of w = 0 and +-100 mV (nA rms) | at most 4 | 1.06 / 1.12 | 1.01 / 1.07 | 0.82 / 0.86 | 0.97 / 1.01 | 1.28 / 1.34 | 0.94 / 0.98 |
-| Offset current of one synapse, sigma of 30 samples (nA) | at most 60 at tt | 24.2 / 26.2 | | | | | |
-| Offset current of one synapse, no mismatch (nA) | -20 to 20 | 3.6 | -3.3 | 3.8 | 11.8 | 7.6 | 11.8 |
-| Supply power, four synapses active (uW) | at most 240 at tt | 197 / 201 | | | | | |
-| Power-down current from VDD (nA) | at most 200 at ff_hot | | | | 24.3 / 24.3 | | |
-| Power-down current from every driven pin (nA) | at most 200 at ff_hot | | | | 157 / 157 | | |
-| Wake-up to 1 % (us) | at most 20 | 1.19 / 1.17 | 1.63 / 1.59 | 1.86 / 1.81 | 1.18 / 1.12 | 0.84 / 0.82 | 1.32 / 1.29 |
-| Phase margin of the TIA loop, worst of three inputs (deg) | at least 45 | 99.7 / 100.3 | 92.0 / 94.0 | 97.1 / 98.3 | 96.5 / 97.1 | 86.6 / 84.8 | 98.4 / 96.8 |
-| Quad drain margin, schematic synapse (mV) | at least 0 | 196 | 99 | 142 | 326 | 273 | 326 |
-| Model against transistors, full scale of one synapse (%) | at most 5 | 0.64 / 0.65 | 0.74 / 0.72 | 0.58 / 0.61 | 0.53 / 0.56 | 0.63 / 0.65 | 0.53 / 0.56 |
-| Offset current Ioff of the model (nA) | -20 to 20 | 3.6 / 0.1 | -3.3 / -7.0 | 3.8 / 1.5 | 11.8 / 9.6 | 7.6 / 3.3 | 11.8 / 9.6 |
 
-The nominal offset row's schematic figures, from `signoff sim signoff/mimquad.toml offset_nominal --corner C --schematic` on the one-synapse fixture, are 0.1, -7.0, 1.5, 9.6, 3.3 and 9.6 nA in the order of the table. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C), ss_hot (1.14 V, 85 C), ff_hot (1.26 V, 85 C), ff_cold_high (1.26 V, 0 C) and ff_hot_wcs (1.26 V, 85 C with the slow passives). The slow corners take the slow passives and ff_hot and ff_cold_high the fast ones. Stretch rows: THD is under -40 dB and noise under 2 nA rms at every corner, and the nominal offset stays within +-10 nA except at ff_hot and ff_hot_wcs (11.8 nA), where it is printed as a missed stretch row. The same run holds the operating point to its own rows at every corner (quad overdrive 0.11 to 0.14 V at zero input, every weight follower at 4.3 uA or more).
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| fullscale | at most 10 | 0.73789 % | tt | met |
+| mac | at least 0.1, at most 0.3 | 0.1187 V | ff_hot | met |
+| thd | at most -30 | -54.395 dB | ss_cold | met |
+| thd_stretch | at most -40 | -54.395 dB | ss_cold | met (stretch) |
+| bandwidth | at least 100 | 790.84 kHz | ss_hot | met |
+| noise | at most 4 | 1.1486 nA rms | ff_cold_wcs | met |
+| noise_stretch | at most 2 | 1.1486 nA rms | ff_cold_wcs | met (stretch) |
+| offset | at most 60 | 32.124 nA | tt, sigma of 30 samples | met |
+| power | at most 240 | 173.5 uW | tt | met |
+| powerdown | at most 200 | 23.564 nA | ff_hot | met |
+| wakeup | at most 20 | 1.8137 us | ss_hot | met |
+| stability | at least 45 | 57.274 deg | ff_cold_wcs | met |
+| model | at most 5 | 0.48934 % | ss_cold | met |
+| op_quad_margin | at least 0 | 78.394 mV | ss_cold cmpoint=3 | met |
+| op_overdrive_low | at least 0.07 | 0.070803 V | ss_hot cmpoint=2 | met |
+| op_overdrive_high | at most 0.2 | 0.19893 V | ff_cold_wcs cmpoint=3 | met |
+| op_follower | at least 3.5 | 4.2337 uA | ss_hot cmpoint=3 | met |
+| op_follower_full_scale | at least 3.5 | 4.1807 uA | ss_cold cmpoint=3 | met |
+| op_source_margin | at least 0 | 6.9672 mV | ff_hot cmpoint=3 | met |
+| op_top_margin | at least 0 | -58.643 mV | ss_hot cmpoint=2 | missed |
+| follower_loop | at least 45 | 54.498 deg | ss_cold cmpoint=2 | met |
+| op_overdrive_peak_low | at least -0.04 | -0.02563 V | ss_hot cmpoint=2 | met |
+| op_overdrive_peak_high | at most 0.31 | 0.29208 V | ff_cold_wcs cmpoint=3 | met |
+| thd_common_mode | at most -30 | -51.239 dB | ss_cold cmpoint=2 | met |
+| stability_common_mode | at least 45 | 55.002 deg | ff_cold_wcs cmpoint=2 | met |
+| odd_input | at most 30 | 20.236 nA | tt, sigma of 30 samples | met |
+| odd_weight | at most 30 | 18.239 nA | tt, sigma of 30 samples | met |
+| mac_positive | at least 0.1, at most 0.3 | 0.10603 V | ff_hot cmpoint=2 | met |
+| mac_negative | at least -0.3, at most -0.1 | -0.10548 V | ff_hot cmpoint=2 | met |
+| offset_nominal | at least -20, at most 20 | -17.081 nA | ss_cold cmpoint=3 | met |
+| offset_nominal_stretch | at least -10, at most 10 | -17.081 nA | ss_cold cmpoint=3 | missed (stretch) |
+| model_offset | at least -20, at most 20 | 11.751 nA | ff_cold_wcs | met |
+| powerdown_total | at most 200 | 212.13 nA | ff_hot | missed |
+| wakeup_excursion | at most 0.3 | 0.27806 V | ss_cold | met |
 
-signoff prints each row of `signoff/mimquad.toml` as met "on the schematic", because the bias and the TIA in the same netlist have no layout. The array in those runs is the extraction of the GDS, as the run's netlist `build/signoff/mimquad/netlists/synapse_array.spice` shows (about 490 wiring capacitors). Both configurations also end SIGNOFF PASS under `signoff run --release`, run in a working tree that sits beside the locked limits, so the lock was compared. The wakeup bench also prints the largest excursion of OUT from VREF after the enable edge: 0.18 to 0.41 V over the corners (extracted), largest at ff_cold_high, where OUT dips to VREF - 0.41 V about 0.5 us after the edge while the NMOS mirrors' gates charge.
+The run ends SIGNOFF OPEN. Two rows are open in `signoff/pending` with their reasons: op_top_margin, shown out of reach in this follower topology by four recorded attempts (`signoff/attempts/`), and powerdown_total, which the larger output sink of the TIA raised to 212 nA; the planted feedback-switch fault, whose row is powerdown_total, is open with it. `signoff/synapse_array.toml` ends SIGNOFF PASS. signoff prints each row of `signoff/mimquad.toml` as met "on the schematic", because the bias and the TIA in the same netlist have no layout; the array in those runs is the extraction of the GDS, as the run's netlist `build/signoff/mimquad/netlists/synapse_array.spice` shows. The per-corner tables of the [datasheet](doc/datasheet.rst) are from an earlier run and are brought up to date with the documents.
 
-`make crossings` (eight crossings of process, supply, temperature and passives, extracted array, op on the schematic synapse) holds the mac, wakeup, stability and operating-point rows at each of them: the smallest full-scale swing is 0.121 V (ss, 85 C, 1.14 V, fast passives), the least drain margin 81 mV (fs, 0 C, 1.14 V) and the least phase margin 86 degrees. `make offset300` gave an offset sigma of 30.3 nA from 300 samples at tt (extracted).
+`make crossings` (ten crossings of process, supply, temperature and passives outside CI, extracted array, op on the schematic synapse) misses four rows at ff, 85 C, 1.14 V and the sf and fs crossings at 85 C, each with the inputs 25 mV low and the weights 25 mV high: the mac swing (0.080 V), the overdrive at zero input (0.036 V) and at the peaks (-0.059 V), and the follower's top-device margin (-105.6 mV). They are listed in `signoff/pending`, and the design notes give the run.
 
 ## Model
 
