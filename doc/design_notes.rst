@@ -467,9 +467,10 @@ Settled synapse: worst-corner figures
    from 163 to 173.5 uW with the two sink fingers.
 
 CI time
-   The clean-clone ``.ci/run`` took 17 min 5 s on 8 cores, against a
-   target of 9 minutes: the mimquad configuration's rows took 699 s and
-   its faults 218 s. The longest benches are the model bench (about 170 s
+   The clean-clone ``.ci/run`` of the final commit took 12 min 43 s on 8
+   cores with nothing else running, against a target of 9 minutes (an
+   earlier clean-clone run took 17 min 5 s while a scratch investigation
+   shared the machine, its rows 699 s and its faults 218 s). The longest benches are the model bench (about 170 s
    a corner, run again at every corner by the mirror fault, because every
    one of its 53 operating points starts with gmin stepping), the
    excursion bench (four 50 us transients a corner) and the stability
