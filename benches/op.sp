@@ -105,7 +105,6 @@ end
 let quad_margin_mv = vecmin(quad_margin) * 1000
 let overdrive_low_v = overdrive_min[0]
 let overdrive_high_v = overdrive_max[0]
-let overdrive_peaks = vector(4)
 let overdrive_peaks = overdrive_min[1,4]
 let overdrive_peak_low_v = vecmin(overdrive_peaks)
 let overdrive_peaks = overdrive_max[1,4]
