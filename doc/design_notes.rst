@@ -337,8 +337,13 @@ Output sink short at ss, 0 C
    stepping again and the figures did not move. One operating point still
    needs source stepping after gmin stepping fails: the negative full scale
    at ss_cold with the inputs 25 mV low and the weights 25 mV high (mac
-   bench), which then converges to the expected -0.2156 V. No bench of the
-   CI run falls back to a transient operating point.
+   bench), which then converges to the expected -0.2156 V in ``signoff sim
+   signoff/mimquad.toml mac --corner ss_cold``. In the clean-clone CI run
+   of the final commit the positive full scale at the same point failed
+   source stepping too and fell back to a transient operating point, which
+   gave 0.21628 V, the value that stepping gives in the other runs. No
+   other bench of that run fell back. The power-up start named under
+   "Operating points need stepping" is the mend, and it is not taken yet.
 
 Operating points need stepping
    Every operating point of every bench starts with gmin stepping, because
