@@ -6,31 +6,40 @@
 * Row with the drawn array
 xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad
 
-.control
-* Drive every synapse to +100 mV by +100 mV
-alterparam x0=0.1
-alterparam x1=0.1
-alterparam x2=0.1
-alterparam x3=0.1
-alterparam w0=0.1
-alterparam w1=0.1
-alterparam w2=0.1
-alterparam w3=0.1
-reset
-op
-let out_positive = v(out) - v(vref)
-let swing_v = abs(out_positive)
-print out_positive swing_v
+* Power up with the enable low, and wake at 1 us
+.param enstart=0 tenable=1u
+.param x0=0.1 x1=0.1 x2=0.1 x3=0.1
 
-* Turn every weight to -100 mV
-alterparam w0=-0.1
-alterparam w1=-0.1
-alterparam w2=-0.1
-alterparam w3=-0.1
-reset
-op
-let out_negative = v(out) - v(vref)
-let swing_v = abs(out_negative)
-print out_negative swing_v
+.control
+* Start from power-up rather than an operating point. At ss, 0 C the negative full scale with the
+* inputs high and the weights low failed gmin and source stepping and the transient fallback.
+foreach sign 1 -1
+  alterparam w0=$sign*0.1
+  alterparam w1=$sign*0.1
+  alterparam w2=$sign*0.1
+  alterparam w3=$sign*0.1
+  reset
+  tran 10n 20u 0 10n uic
+
+  * Refuse a run that stopped short
+  let stop = time[length(time) - 1]
+  if stop lt 19.99u
+    echo "Error: run with weight sign $sign stopped at $&stop s, short of 20 us"
+    quit 1
+  end
+
+  * Average the settled output over the last 2 us
+  let swing = v(out) - v(vref)
+  meas tran settled avg swing from=18u to=20u
+  if $sign = 1
+    let out_positive = settled
+    let swing_v = abs(out_positive)
+    print out_positive swing_v
+  else
+    let out_negative = settled
+    let swing_v = abs(out_negative)
+    print out_negative swing_v
+  end
+end
 .endc
 .end

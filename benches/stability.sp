@@ -29,7 +29,7 @@ rwn wn_s wn 1k
 xbias vdd 0 en vdds vddt pb nbt enbuf enb wake wakeb bias
 xarray vdds 0 pb inp inn wp wn sum inp inn wp wn sum
 + inp inn wp wn sum inp inn wp wn sum synapse_array
-xota vdd vddt 0 vref sum amplifier nbt enbuf wake tia_ota
+xota vdd vddt 0 vref sum amplifier nbt enbuf tia_ota
 xfeedback vdd 0 sum out vref enbuf enb wake wakeb tia_feedback
 
 * Estimated wire loads as in the row

@@ -24,7 +24,7 @@ Iin 0 sum dc 0
 Csum sum 0 1.5p
 
 * Amplifier, feedback network and load
-XOTA vdd vddt 0 vref sum amplifier nbt enbuf wake tia_ota
+XOTA vdd vddt 0 vref sum amplifier nbt enbuf tia_ota
 XFEEDBACK vdd 0 sum out vref enbuf enb wake wakeb tia_feedback
 Cload out 0 2p
 Rload out vref 100k

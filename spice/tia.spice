@@ -1,6 +1,6 @@
 * Summing transimpedance amplifier
 
-.subckt tia_ota VDD VDDT VSS INP INN OUT NBT ENBUF WAKE
+.subckt tia_ota VDD VDDT VSS INP INN OUT NBT ENBUF
 * Every n-well goes to VDD, because VDDT collapses in power-down while OUT stays at VREF.
 
 * First stage
@@ -12,16 +12,12 @@ XM4 X D VDDT VDD sg13_lv_pmos w=6u l=4u ng=1 $ matches XM3
 
 * Output stage
 XM5 OUT X VDDT VDD sg13_lv_pmos w=12u l=0.5u ng=1 $ 16 times XM4's W/L, so it carries XM6's current with X near the level of D; short for gm
-XM6 OUT NBT VSS VSS sg13_lv_nmos w=18u l=2u ng=9 $ nine NBT fingers, 20 uA; at ss, 0 C with seven, OUT could not sink the 8.4 uA of negative full scale with the inputs 25 mV high
+XM6 OUT NBT SINK VSS sg13_lv_nmos w=18u l=2u ng=9 $ nine NBT fingers, 20 uA; at ss, 0 C with seven, OUT could not sink the 8.4 uA of negative full scale with the inputs 25 mV high
+XSWS SINK ENBUF VSS VSS sg13_lv_nmos w=20u l=0.13u ng=4 $ opens the sink in power-down, where XM6 leaked 117 nA from OUT at ff_hot; 12 nA as a stack
 
 * Output stage hold-off
 * Holds X at VDDT while the enable is low, so the output PMOS stays off as VDDT rises ahead of NBT
 XMH X ENBUF VDDT VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* Wake-up sink
-* Adds to XM6 while WAKE is high, because the synapses' surplus reaches 14 uA at ss, 0 C, where XM6 carries 10 uA.
-XM6W OUT NBT SINKW VSS sg13_lv_nmos w=8u l=1u ng=2 $ 6 to 14 uA through XSWW; L = 1 um keeps its load on NBT, which comes up late, small
-XSWW SINKW WAKE VSS VSS sg13_lv_nmos w=1u l=1u ng=1 $ narrow, as the pair leaks 5 nA from OUT in power-down
 
 * Miller compensation
 * The zero sits well below crossover, so the loop crosses on the output stage with the zero's lead.
@@ -61,6 +57,6 @@ XWFB FB VSS cparasitic c=5f
 .ends tia_feedback
 
 .subckt tia VDD VDDT VSS VREF SUM OUT NBT ENBUF ENB WAKE WAKEB
-XOTA VDD VDDT VSS VREF SUM OUT NBT ENBUF WAKE tia_ota
+XOTA VDD VDDT VSS VREF SUM OUT NBT ENBUF tia_ota
 XFB VDD VSS SUM OUT VREF ENBUF ENB WAKE WAKEB tia_feedback
 .ends tia
