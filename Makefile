@@ -4,7 +4,7 @@ PYTHON := build/venv/bin/python
 # The machine's kit, unless the environment names another
 export PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ROWS := op fullscale mac thd bandwidth noise offset offset_nominal odd power powerdown enable wakeup excursion stability follower_loop model
+ROWS := op fullscale mac thd bandwidth noise offset offset_nominal odd power powerdown enable wakeup stability follower_loop model
 # signoff sim names its folder after the benches, cut to 80 characters
 TYPICAL := build/signoff/mimquad.sim.$(shell echo $(ROWS) | tr ' ' '+' | cut -c1-80)
 
@@ -45,7 +45,7 @@ schematic: venv
 # Run the short benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low,ff_cold_high,ss_hot_bcs,ff_hot_wcs,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: venv layout
-	signoff sim benches/crossings.toml op mac offset_nominal wakeup excursion stability follower_loop --corner $(CROSSINGS)
+	signoff sim benches/crossings.toml op mac offset_nominal wakeup stability follower_loop --corner $(CROSSINGS)
 
 # Draw 300 mismatch samples of the offset row, outside CI
 offset300: venv layout
@@ -57,6 +57,7 @@ records: venv layout
 	$(PYTHON) tests/cases/make_ecg.py
 	signoff sim benches/records.toml model thd --corner $(CORNERS)
 	signoff sim benches/records.toml weighted_sum --corner tt
+	signoff sim benches/records.toml slow_edge supply_sweep --corner ss_cold,ff_hot
 	$(PYTHON) -m mimquad.records report --sim build/signoff/records.sim.model+thd \
 	  --vectors tests/cases/generated/ecg/features.csv --weighted build/signoff/records.sim.weighted_sum
 

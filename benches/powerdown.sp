@@ -18,10 +18,12 @@ meas tran iref avg i(vref) from=20u to=40u
 let idd_na = -idd * 1e9
 let iref_na = -iref * 1e9
 
-* Add every other pin that a source drives, whichever way its current flows
+* Print each pin's current into the macro, and add them whichever way they flow
 let ipins_na = 0
-foreach pin ven vinp0 vinn0 vwp0 vwn0 vinp1 vinn1 vwp1 vwn1 vinp2 vinn2 vwp2 vwn2 vinp3 vinn3 vwp3 vwn3
-  meas tran ipin avg i($pin) from=20u to=40u > /dev/null
+foreach pin en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3
+  meas tran ipin avg i(v$pin) from=20u to=40u > /dev/null
+  let i_{$pin}_na = -ipin * 1e9
+  print i_{$pin}_na
   let ipins_na = ipins_na + abs(ipin) * 1e9
 end
 let itotal_na = idd_na + abs(iref_na) + ipins_na
