@@ -1,81 +1,144 @@
-* Excursion of OUT from VREF through wake-up
+* Wake-up of the row from every start state
 
 .include $ROOT/spice/mimquad.spice
 .include $ROOT/benches/row.inc
 
-* Row with the drawn array
-xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad
+* Row with the drawn array, on a supply that ramps
+xrow vddr 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp3 wn3 vref out mimquad
+vramp vddr 0 pwl(0 0 1u {vdd})
 
-* Every synapse at full scale; each run sets the sign of the weights
-.param x0=0.1 x1=0.1 x2=0.1 x3=0.1 w0=0.1 w1=0.1 w2=0.1 w3=0.1
+* VREF follows VDD / 2 on the ramp, as a reference made from the supply would, behind the
+* fixture's 10 kOhm. The fixture's own VREF source is opened below.
+evref vref_ramp 0 vddr 0 0.5
+rref_ramp vref_ramp vref 10k
+
+* Breakpoint grid, connected to nothing else
+vgrid grid 0 pwl(0 0 1u 0)
+rgrid grid 0 1k
 
 .control
-save v(out) v(vref) v(en)
-let excursion_high_v = -1
-let excursion_low_v = 1
+let supply = @vdd[dc]
 
-* Run both signs of the sum, with the 100 kOhm load and with 2 pF alone
-foreach run 0 1 2 3
-  if $run = 0
-    set sign = 1
-    set load = 100k
-    set name = positive_100k
-  end
+* Timeline
+let window = 10e-6
+let edge = 1e-9
+let sleeps = vector(5) * 0
+let sleeps[0] = 20e-9
+let sleeps[1] = 60e-9
+let sleeps[2] = 400e-9
+let sleeps[3] = 2e-6
+let sleeps[4] = 200e-6
+
+* ngspice stopped with 'timestep too small' where the wake window closes once its step grew past
+* 20 ns, and a 10 ns limit on the whole run would spend 20,000 steps on the long sleep. Breakpoints
+* every 20 ns hold the step over each ramp and the first 4 us after each edge, and leave it free
+* elsewhere. With 40 ns the run at ff_hot stopped as the window closed after the 20 ns sleep.
+let fine = 4e-6
+let gap = 20e-9
+
+save v(out) v(vref) v(en) v(vddr)
+
+* Each sign of the sum with and without the 100 kOhm load, then zero sum with 2 pF alone,
+* where no load pulls OUT back to VREF
+foreach run 0 1 2 3 4
+  set input = 0.1
+  set weight = 0.1
+  set load = 100k
+  set case = positive_100k
   if $run = 1
-    set sign = 1
     set load = 1t
-    set name = positive_2p
+    set case = positive_2p
   end
   if $run = 2
-    set sign = -1
-    set load = 100k
-    set name = negative_100k
+    set weight = -0.1
+    set case = negative_100k
   end
   if $run = 3
-    set sign = -1
+    set weight = -0.1
     set load = 1t
-    set name = negative_2p
+    set case = negative_2p
   end
-  alterparam w0=$sign*0.1
-  alterparam w1=$sign*0.1
-  alterparam w2=$sign*0.1
-  alterparam w3=$sign*0.1
+  if $run = 4
+    set input = 0
+    set weight = 0
+    set load = 1t
+    set case = zero_2p
+  end
+  alterparam x0=$input
+  alterparam x1=$input
+  alterparam x2=$input
+  alterparam x3=$input
+  alterparam w0=$weight
+  alterparam w1=$weight
+  alterparam w2=$weight
+  alterparam w3=$weight
   reset
-
-  * Replace the 100 kOhm by 1 TOhm for the capacitive load
+  alter rref = 1e15
   alter rload = $load
 
-  * Wake at 5 us, sleep from 25 us to 27 us, wake again
-  let supply = @vdd[dc]
-  alter @ven[pwl] = [ 0 0 5u 0 5.001u $&supply 25u $&supply 25.001u 0 27u 0 27.001u $&supply ]
+  * Ramp VDD from 0 V with EN tied to it; only the 2 us ramp goes on to the sleeps
+  foreach ramp 2 4 20
+    let rise = $ramp * 1e-6
+    let count = 0
+    if $ramp = 2
+      let count = length(sleeps)
+    end
 
-  * Start from every node at 0 V, as the wakeup bench does, because ngspice finds no
-  * operating point for the extracted array's leakage balance at ss, 0 C.
-  * The step is held to 10 ns, because with 20 ns ngspice stopped with 'timestep too small'
-  * as the wake window closed after the sleep at ss_cold.
-  tran 10n 50u 0 10n uic
+    * Supply
+    let supply_pwl = vector(4) * 0
+    let supply_pwl[2] = rise
+    let supply_pwl[3] = supply
+    alter @vramp[pwl] = supply_pwl
 
-  * Refuse a run that stopped short, so that its excursion is never read from part of the record
-  let stop = time[length(time) - 1]
-  if stop lt 49.99u
-    echo "Error: run $name stopped at $&stop s, short of 50 us"
-    quit 1
+    * Set EN on the ramp, then low for each sleep after a window awake
+    let enable_pwl = vector(4 + 8 * count) * 0
+    let enable_pwl[2] = rise
+    let enable_pwl[3] = supply
+    let wake = rise
+    let segments = ceil((rise + fine) / fine)
+    let starts = vector(40) * fine
+    let sleep = 0
+    while sleep < count
+      let fall = wake + window
+      let wake = fall + sleeps[sleep]
+      let point = 4 + 8 * sleep
+      let enable_pwl[point] = fall
+      let enable_pwl[point + 1] = supply
+      let enable_pwl[point + 2] = fall + edge
+      let enable_pwl[point + 4] = wake
+      let enable_pwl[point + 6] = wake + edge
+      let enable_pwl[point + 7] = supply
+      let starts[segments] = wake
+      let segments = segments + 1
+      let sleep = sleep + 1
+    end
+    alter @ven[pwl] = enable_pwl
+    let stop = wake + window
+
+    * Lay the grid over the ramp in 4 us segments, then one segment from each edge
+    let per = 2 * floor(fine / gap)
+    let index = vector(per * segments)
+    let segment = floor(index / per)
+    let grid_pwl = gap * floor((index - per * segment) / 2)
+    let number = 0
+    while number < segments
+      let grid_pwl = grid_pwl + (segment eq number) * starts[number]
+      let number = number + 1
+    end
+    alter @vgrid[pwl] = grid_pwl
+
+    * Start from every node at 0 V, as after a long time unpowered
+    echo "run $case, ramp of $ramp us, $&count sleeps, to $&stop s"
+    tran 10n $&stop 0 0.5u uic
+
+    * Refuse a run that stopped short, so that no wake is read from part of its window
+    let last = time[length(time) - 1]
+    if last lt stop * (1 - 1e-5)
+      echo "Error: run $case with a ramp of $ramp us stopped at $&last s, short of $&stop s"
+      quit 1
+    end
+    write excursion_{$case}_ramp{$ramp}.raw v(out) v(vref) v(en) v(vddr)
   end
-  write excursion_{$name}.raw v(out) v(vref) v(en)
-
-  * Take the extremes of OUT - VREF after both rising edges
-  let swing = v(out) - v(vref)
-  let awake = (time ge 5u) * (time le 25u) + (time ge 27u)
-  let run_high_v = vecmax(swing * awake - 10 * (1 - awake))
-  let run_low_v = vecmin(swing * awake + 10 * (1 - awake))
-  echo "run $name"
-  print run_high_v run_low_v
-  let excursion_high_v = max(excursion_high_v, run_high_v)
-  let excursion_low_v = min(excursion_low_v, run_low_v)
 end
-
-* Report the worst rise and dip of the four runs
-let excursion_v = max(excursion_high_v, -excursion_low_v)
-print excursion_high_v excursion_low_v excursion_v
 .endc
 .end

@@ -1,19 +1,13 @@
-"""Datasheet plots.
-
-doc/plots.py draws doc/transfer.png, doc/thd.png, doc/noise.png and
-doc/wakeup.png from two runs: the spec folder of a sign-off run of
-signoff/mimquad.toml (the model, noise and excursion benches per corner, and
-values.csv) and the spec folder of a run of the transfer bench of
-benches/records.toml. Each PNG names this script and the runs in its
-metadata.
-"""
+"""Datasheet plots."""
 
 import argparse
 import os
 import re
 import sys
+import tomllib
 from itertools import count, cycle
 from pathlib import Path
+from types import SimpleNamespace
 
 # keep BLAS to one thread on the shared machine
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
@@ -29,7 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mimquad import RecordError, measure  # noqa: E402
-from mimquad.post import log_figure, scale_of  # noqa: E402
+from mimquad.post import log_figure, read_wakes, scale_of  # noqa: E402
 from mimquad.raw import read_raw, select  # noqa: E402
 from mimquad.records import (SINE_FREQ, corner_model, model_thd,  # noqa: E402
                              read_text, row_values)
@@ -49,13 +43,22 @@ THD_AMPLITUDES = np.arange(2, 21) * 0.005
 THD_SPEC_AMPLITUDE = 0.08
 THD_LIMIT_DB = -30
 
-# Wake-up records of the excursion bench and the limit of its row
-EXCURSION_RUNS = {"positive_100k": "+, 100 kOhm", "positive_2p": "+, 2 pF",
-                  "negative_100k": "-, 100 kOhm", "negative_2p": "-, 2 pF"}
-EXCURSION_LIMIT = 0.3
-EXCURSION_TOLERANCE = 1e-3
-WAKE_NAMES = ("first wake", "after sleep")
-WAKEUP_SPAN = (-0.5, 4)
+# Wake-up records of the wakeup bench
+CASE_LOADS = {"positive_100k": "100 kOhm", "positive_2p": "2 pF",
+              "negative_100k": "100 kOhm", "negative_2p": "2 pF",
+              "zero_2p": "2 pF"}
+ZERO_CASE = "zero_2p"
+TRACKS = ("ramp2", "ramp4", "ramp20")
+WAKE_STATES = ("ramp_2us", "ramp_4us", "ramp_20us", "sleep_20ns",
+               "sleep_60ns", "sleep_400ns", "sleep_2us", "sleep_200us")
+PLAIN_STATE = "ramp_2us"
+SUPPLY_ON = 1.14
+WAKE_VECTORS = SimpleNamespace(signal="v(out)", reference="v(vref)",
+                               enable="v(en)", supply="v(vddr)")
+WAKE_TOLERANCE = 1e-3
+WAKEUP_TICKS = (0, 0.01, 0.1, 1, 10)
+LOAD_DASHES = {"100 kOhm": "-", "2 pF": "--"}
+CONFIG = ROOT / "signoff" / "mimquad.toml"
 NOISE_LINE = re.compile(r"^noise plot \S+ at w0 = (\S+) V", re.MULTILINE)
 
 
@@ -139,65 +142,116 @@ def read_noise(spec, corner):
     return freq, density
 
 
-def crossings(time, signal, level):
-    """Times where signal crosses level, rising and falling, in order."""
-    above = signal >= level
-    edges = []
-    for index in np.flatnonzero(above[:-1] != above[1:]):
-        fraction = ((level - signal[index])
-                    / (signal[index + 1] - signal[index]))
-        edges.append((time[index] + fraction * (time[index + 1]
-                                                  - time[index]),
-                      bool(above[index + 1])))
-    return edges
+def supply_of(path):
+    """Final VDD of a record, which the deck ramps to the corner's supply."""
+    plot = select(read_raw(path), WAKE_VECTORS.supply)
+    return float(plot.vector(WAKE_VECTORS.supply).real[-1])
 
 
-def wake_windows(path, time, enable):
-    """Start and end of each stretch with the enable high."""
-    edges = crossings(time, enable, (enable.min() + enable.max()) / 2)
-    windows = []
-    for number, (start, rising) in enumerate(edges):
-        if not rising:
-            continue
-        ends = [when for when, up in edges[number + 1:] if not up]
-        windows.append((start, ends[0] if ends else time[-1]))
-    if len(windows) != len(WAKE_NAMES):
-        raise RecordError(f"{path}: {len(windows)} rising enable edges, "
-                          f"not {len(WAKE_NAMES)}")
-    return windows
+def read_wakeup(spec, corner):
+    """Every wake of every case at one corner, with its peak |OUT - VREF|.
 
-
-def read_excursion(spec, corner):
-    """Worst rise and worst dip of OUT - VREF after an enable edge.
-
-    Each is a dict with the time after its edge, OUT - VREF, its extreme
-    and a label naming the run and the wake.
+    Each wake is a dict with the case, the start state, the peak and OUT -
+    VREF against the time after the wake over the plotted span.
     """
-    folder = run_folder(spec, "excursion", corner)
-    rise = dip = None
-    for run, label in EXCURSION_RUNS.items():
-        path = folder / f"excursion_{run}.raw"
-        plot = select(read_raw(path), "v(out)", "v(vref)", "v(en)")
-        time = scale_of(plot, "time")
-        swing = measure.finite_samples(
-            "OUT - VREF", plot.vector("v(out)").real
-            - plot.vector("v(vref)").real)
-        enable = plot.vector("v(en)").real
-        for name, (start, end) in zip(WAKE_NAMES,
-                                      wake_windows(path, time, enable)):
-            inside = (time >= start) & (time <= end)
-            if np.count_nonzero(inside) < 2:
-                raise RecordError(f"{path}: no samples after the edge at "
-                                  f"{start * 1e6:.4g} us")
-            record = {"time": time[inside] - start, "swing": swing[inside],
-                      "label": f"{corner}, {label}, {name}"}
-            high, low = swing[inside].max(), swing[inside].min()
-            if rise is None or high > rise["extreme"]:
-                rise = dict(record, extreme=high)
-            if dip is None or low < dip["extreme"]:
-                dip = dict(record, extreme=low)
-        say(f"read {shown(path)}: {len(WAKE_NAMES)} wakes")
-    return rise, dip
+    # The post step's reader takes a relative name as one in $SIGNOFF_DIR,
+    # so every record is named by its absolute path.
+    folder = run_folder(spec, "wakeup", corner).resolve()
+    supply = supply_of(folder / f"excursion_{ZERO_CASE}_{TRACKS[0]}.raw")
+
+    # find each wake as the post step does, with the supply of the record
+    powered = min(SUPPLY_ON, supply * (1 - 1e-3))
+    wakes = []
+    for case in CASE_LOADS:
+        states = []
+        for track in TRACKS:
+            path = folder / f"excursion_{case}_{track}.raw"
+            for wake in read_wakes(WAKE_VECTORS, path, supply, supply / 2,
+                                   powered):
+                wakes.append(measure_wake(wake, case))
+                states.append(wake["state"])
+        if sorted(states) != sorted(WAKE_STATES):
+            raise RecordError(f"{folder}: {case} wakes from "
+                              f"{', '.join(states)}, not from "
+                              f"{', '.join(WAKE_STATES)}")
+    say(f"read {shown(folder)}: {len(wakes)} wakes, VDD {supply:.4g} V")
+    return wakes
+
+
+def measure_wake(wake, case):
+    time = wake["time"]
+    swing = measure.finite_samples("OUT - VREF",
+                                   wake["output"] - wake["reference"])
+
+    # take the peak over the window as the post step does
+    inside = (time >= wake["start"]) & (time <= wake["end"])
+    if np.count_nonzero(inside) < 2:
+        raise RecordError(f"{wake['source']}: no samples after "
+                          f"{wake['state']}")
+    start = np.interp(wake["start"], time, swing)
+    peak = float(max(abs(start), np.max(np.abs(swing[inside]))))
+
+    # Keep the window from the wake on only. Before it, as VDD ramps or in
+    # a sleep, OUT can stray further than the rows count.
+    return {"case": case, "state": wake["state"], "peak": peak,
+            "full_scale": case != ZERO_CASE,
+            "time": np.concatenate([[0], time[inside] - wake["start"]]),
+            "swing": np.concatenate([[start], swing[inside]])}
+
+
+def row_limit(name):
+    """Upper limit of a spec row of the sign-off configuration."""
+    paths, rows = [CONFIG], []
+    while paths:
+        path = paths.pop()
+        try:
+            config = tomllib.loads(read_text(path))
+        except tomllib.TOMLDecodeError as error:
+            raise RecordError(f"{path}: {error}") from None
+        rows += config.get("spec", [])
+        include = config.get("include", [])
+        if isinstance(include, str):
+            include = [include]
+        paths += [ROOT / included for included in include]
+    limits = [row["max"] for row in rows
+              if row.get("name") == name and "max" in row]
+    if len(limits) != 1:
+        raise RecordError(f"{CONFIG} and its includes give {name} "
+                          f"{len(limits)} upper limits, not one")
+    return float(limits[0])
+
+
+def worst_state(wakeups, full_scale):
+    """Start state of the largest peak at any corner, beside the plain ramp."""
+    wakes = [wake for wakes in wakeups.values() for wake in wakes
+             if wake["full_scale"] == full_scale
+             and wake["state"] != PLAIN_STATE]
+    return max(wakes, key=lambda wake: wake["peak"])["state"]
+
+
+def check_wakeup(spec, wakeups):
+    """Hold the records to the rows that judged them."""
+    for row, full_scale in (("wakeup_excursion", True),
+                            ("wakeup_glitch", False)):
+        judged = row_values(spec, row, "V")
+        unmatched = sorted(set(judged) ^ set(wakeups))
+        if unmatched:
+            raise RecordError(f"the wakeup bench and the {row} row of "
+                              f"values.csv do not cover the same corners "
+                              f"({', '.join(unmatched)} in one only)")
+        for corner, wakes in wakeups.items():
+            worst = max(wake["peak"] for wake in wakes
+                        if wake["full_scale"] == full_scale)
+            if abs(worst - judged[corner]) > WAKE_TOLERANCE:
+                raise RecordError(f"wakeup records at {corner} reach "
+                                  f"{worst:.4g} V, but the {row} row reads "
+                                  f"{judged[corner]:.4g} V")
+
+
+def describe(state):
+    kind, duration = state.split("_", 1)
+    duration = re.sub(r"(\d)(\D+)$", r"\1 \2", duration.replace("p", "."))
+    return f"{duration} VDD ramp" if kind == "ramp" else f"EN low {duration}"
 
 
 # Draw the figures
@@ -297,31 +351,65 @@ def draw_noise(spectra, models):
     return figure
 
 
-def draw_wakeup(records):
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for colour, (corner, (rise, dip)) in zip(cycle(COLOURS),
-                                             records.items()):
-        for axes, worst in ((upper, rise), (lower, dip)):
-            axes.plot(worst["time"] * 1e6, worst["swing"] * 1e3,
-                      color=colour, label=worst["label"])
+def draw_wakeup(wakeups, limits):
+    figure, panels = plt.subplots(2, 2, figsize=SIZE, sharex=True,
+                                  sharey="row")
+    states = [worst_state(wakeups, True), worst_state(wakeups, False)]
+    for (row, full_scale), limit, state in zip(enumerate((True, False)),
+                                               limits, states):
+        for column, shown_state in enumerate((PLAIN_STATE, state)):
+            axes = panels[row][column]
+            for colour, wakes in zip(cycle(COLOURS), wakeups.values()):
+                for wake in wakes:
+                    if wake["full_scale"] != full_scale \
+                            or wake["state"] != shown_state:
+                        continue
+                    dash = LOAD_DASHES[CASE_LOADS[wake["case"]]]
+                    axes.plot(wake["time"] * 1e6, wake["swing"] * 1e3,
+                              color=colour, linestyle=dash, linewidth=0.9)
 
-    # mark the limit of the excursion row on both panels
-    for axes, sign, title in ((upper, 1, "Worst rise"),
-                              (lower, -1, "Worst dip")):
-        axes.axhline(sign * EXCURSION_LIMIT * 1e3, color="black",
-                     linestyle="--", linewidth=1)
-        axes.axhline(0, color="black", linewidth=0.5)
-        axes.set_ylim(-1.1 * EXCURSION_LIMIT * 1e3,
-                      1.1 * EXCURSION_LIMIT * 1e3)
-        axes.set_ylabel(f"{title}\nOUT - VREF (mV)")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=5.5,
-                    loc="lower right" if sign > 0 else "upper right")
-    lower.set_xlim(*WAKEUP_SPAN)
-    lower.set_xlabel("Time after the enable edge (us)")
-    upper.set_title("Wake-up, four synapses at full scale, worst run per "
-                    "corner")
-    figure.tight_layout()
+            # mark the row limit either side of VREF
+            for sign in (1, -1):
+                axes.axhline(sign * limit * 1e3, color="black",
+                             linestyle=":", linewidth=1)
+            axes.axhline(0, color="black", linewidth=0.5)
+            axes.set_title(describe(shown_state), fontsize="small")
+            axes.tick_params(labelsize="small")
+            axes.grid(True, alpha=0.3)
+    panels[0][0].set_ylabel("Full scale\nOUT - VREF (mV)", fontsize="small")
+    panels[1][0].set_ylabel("Zero sum\nOUT - VREF (mV)", fontsize="small")
+    for axes in panels[1]:
+        axes.set_xlabel("Time after the wake (us)", fontsize="small")
+
+    # spread the first 10 ns linearly and the rest of the window by decades
+    panels[1][0].set_xscale("symlog", linthresh=WAKEUP_TICKS[1],
+                            linscale=0.5)
+    panels[1][0].set_xlim(0, WAKEUP_TICKS[-1])
+    panels[1][0].set_xticks(WAKEUP_TICKS, [f"{tick:g}"
+                                           for tick in WAKEUP_TICKS])
+
+    # show the limit and every peak, also one beyond the limit
+    for axes, limit, full_scale in zip(panels[:, 0], limits, (True, False)):
+        peak = max(wake["peak"] for wakes in wakeups.values()
+                   for wake in wakes if wake["full_scale"] == full_scale)
+        reach = 1.15 * max(limit, peak) * 1e3
+        axes.set_ylim(-reach, reach)
+
+    # name the corners, the loads and the limit once for the figure
+    handles = [plt.Line2D([], [], color=colour, linewidth=1.5)
+               for colour, _ in zip(cycle(COLOURS), wakeups)]
+    labels = list(wakeups)
+    for load, dash in LOAD_DASHES.items():
+        handles.append(plt.Line2D([], [], color="black", linestyle=dash,
+                                  linewidth=0.9))
+        labels.append(load)
+    handles.append(plt.Line2D([], [], color="black", linestyle=":",
+                              linewidth=1))
+    labels.append("row limit")
+    figure.legend(handles, labels, loc="center right", fontsize="small")
+    figure.suptitle("Wake-up of four synapses, 2 us ramp and worst start "
+                    "state", fontsize="medium")
+    figure.tight_layout(rect=(0, 0, 0.82, 1))
     return figure
 
 
@@ -356,22 +444,13 @@ def draw(spec, transfer, out):
         raise RecordError(f"no model run at {', '.join(lacking)}, where "
                           "the noise bench ran")
     spectra = {corner: read_noise(spec, corner) for corner in noise_corners}
-    wake_corners = bench_corners(spec, "excursion")
-    wakeups = {corner: read_excursion(spec, corner)
-               for corner in wake_corners}
+    wake_corners = bench_corners(spec, "wakeup")
+    wakeups = {corner: read_wakeup(spec, corner) for corner in wake_corners}
 
-    # check the records against the excursion row, so that the plot
-    # shows the runs that the row judged
-    judged = row_values(spec, "wakeup_excursion", "V")
-    for corner, (rise, dip) in wakeups.items():
-        if corner not in judged:
-            raise RecordError(f"values.csv has no wakeup_excursion value "
-                              f"at {corner}")
-        worst = max(rise["extreme"], -dip["extreme"])
-        if abs(worst - judged[corner]) > EXCURSION_TOLERANCE:
-            raise RecordError(f"excursion records at {corner} reach "
-                              f"{worst:.4g} V, but the wakeup_excursion row "
-                              f"reads {judged[corner]:.4g} V")
+    # check the records against the wake-up rows, so that the plot shows
+    # the runs that the rows judged, and take the rows' limits
+    check_wakeup(spec, wakeups)
+    limits = (row_limit("wakeup_excursion"), row_limit("wakeup_glitch"))
 
     # draw and write the pictures
     out.mkdir(parents=True, exist_ok=True)
@@ -385,9 +464,9 @@ def draw(spec, transfer, out):
     save(draw_noise(spectra, models), out / "noise.png",
          f"{shown(spec)}/noise/*/noise.raw at {', '.join(spectra)} and "
          f"{model_source}")
-    save(draw_wakeup(wakeups), out / "wakeup.png",
-         f"{shown(spec)}/excursion/*/excursion_*.raw at "
-         f"{', '.join(wakeups)} and the wakeup_excursion row of "
+    save(draw_wakeup(wakeups, limits), out / "wakeup.png",
+         f"{shown(spec)}/wakeup/*/excursion_*.raw at {', '.join(wakeups)} "
+         f"and the wakeup_excursion and wakeup_glitch rows of "
          f"{shown(spec)}/values.csv")
 
 

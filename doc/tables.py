@@ -32,6 +32,10 @@ SCHEMATIC_OP = "signoff run, schematic synapse"
 QUADRANTS = (("i_pp_ua", "+100", "+100"), ("i_pn_ua", "+100", "-100"),
              ("i_np_ua", "-100", "+100"), ("i_nn_ua", "-100", "-100"))
 
+# Pins whose current the power and powerdown benches print as i_<pin>_na
+PINS = ["en"] + [f"{kind}{index}" for index in range(4)
+                 for kind in ("inp", "inn", "wp", "wn")]
+
 
 def say(text):
     print(f"tables: {text}", file=sys.stderr, flush=True)
@@ -165,9 +169,12 @@ def build(run, array_folder):
         per_corner(run, "Phase margin, worst of three inputs", "deg",
                    EXTRACTED, lambda corner: min(
                        run.rows[("stability", corner)]), 1),
-        per_corner(run, "Wake-up to 1 %", "us", EXTRACTED, row("wakeup"), 2),
-        per_corner(run, "Largest |OUT - VREF| through wake-up", "V",
-                   EXTRACTED, row("wakeup_excursion"), 3),
+        per_corner(run, "Wake-up to 1 %, worst start state", "us", EXTRACTED,
+                   row("wakeup"), 2),
+        per_corner(run, "Largest deviation of OUT from VREF in wake-up, "
+                   "full scale", "V", EXTRACTED, row("wakeup_excursion"), 3),
+        per_corner(run, "Largest deviation of OUT from VREF in wake-up, "
+                   "zero sum", "V", EXTRACTED, row("wakeup_glitch"), 3),
         per_corner(run, "Offset current, no mismatch", "nA", EXTRACTED,
                    row("offset_nominal"), 1),
         per_corner(run, "Offset current Ioff of the model", "nA", MODEL,
@@ -204,12 +211,30 @@ def build(run, array_folder):
                    SCHEMATIC_OP, worst("follower_loop", min), 1),
     ]
 
+    enable_log = lambda name: (lambda corner: run.printed(  # noqa: E731
+        "enable", corner, name, "run.log"))
     enable = [
-        per_corner(run, "EN, VIL", "V", SCHEMATIC, lambda corner: run.printed(
-            "enable", corner, "vil_v", "run.log"), 2),
-        per_corner(run, "EN, VIH", "V", SCHEMATIC, lambda corner: run.printed(
-            "enable", corner, "vih_v", "run.log"), 2),
+        per_corner(run, "EN, VIL", "V", SCHEMATIC, enable_log("vil_v"), 2),
+        per_corner(run, "EN, VIL as a fraction of VDD", "VDD", SCHEMATIC,
+                   row("enable_vil"), 3),
+        per_corner(run, "EN, VIH", "V", SCHEMATIC, enable_log("vih_v"), 2),
+        per_corner(run, "EN, VIH as a fraction of VDD", "VDD", SCHEMATIC,
+                   row("enable_vih"), 3),
+        per_corner(run, "Power-down current from every driven pin, EN = 0",
+                   "nA", EXTRACTED, enable_log("itotal_en0_na"), 1),
+        per_corner(run, "Power-down current from every driven pin, "
+                   "EN = 0.3 VDD", "nA", EXTRACTED,
+                   enable_log("itotal_en03_na"), 1),
     ]
+
+    def pin(label, active, asleep):
+        return [label, "nA", EXTRACTED,
+                number(run.printed("power", "tt", active, "run.log"), 3),
+                number(run.printed("powerdown", "ff_hot", asleep, "run.log"),
+                       3)]
+
+    pins = [pin("VREF", "i_vref_na", "iref_na")] + [
+        pin(name.upper(), f"i_{name}_na", f"i_{name}_na") for name in PINS]
 
     parameters = [
         per_corner(run, "a2", "1/V", MODEL, model("a2_per_v"), 3),
@@ -239,10 +264,9 @@ def build(run, array_folder):
          number(run.row("power", "tt"), 0)],
         ["Power-down current from VDD", "nA", EXTRACTED, "ff_hot",
          number(run.printed("powerdown", "ff_hot", "idd_na", "run.log"), 1)],
-        ["Power-down current from VREF", "nA", EXTRACTED, "ff_hot",
-         number(run.printed("powerdown", "ff_hot", "iref_na", "run.log"), 1)],
-        ["Power-down current from every driven pin", "nA", EXTRACTED,
-         "ff_hot", number(run.row("powerdown_total", "ff_hot"), 1)],
+        ["Power-down current from every driven pin, worst of the "
+         "common-mode square", "nA", EXTRACTED, "ff_hot",
+         number(max(run.square("powerdown_total", "ff_hot")), 1)],
         ["Area of the drawn array", "um^2",
          "signoff run of synapse_array, layout", "any",
          number(area(array_folder), 0)],
@@ -256,11 +280,23 @@ def build(run, array_folder):
         "Dynamics, noise and offset\n--------------------------",
         table(header, dynamic),
         "Common-mode square\n------------------",
-        "Each span covers the nine points of the inputs' common mode at "
-        "0.275, 0.3 and 0.325 V by the weights' at 0.775, 0.8 and 0.825 V.",
+        "Each span covers the centre and the four corners of the square of "
+        "the inputs' common mode from 0.275 to 0.325 V by the weights' from "
+        "0.775 to 0.825 V.",
         table(header, square),
         "Enable levels\n-------------",
+        "VIL is the highest EN at which the power-down current from every "
+        "driven pin stays at or under 200 nA on a 500 us ramp up. VIH is the "
+        "lowest EN at which the row stays fully awake on a 500 us ramp down.",
         table(header, enable),
+        "Pin currents\n------------",
+        "Each current is positive into the pin, with every synapse at full "
+        "scale. The power-down VREF current is that of the VREF source and "
+        "includes the current of the 100 kOhm load, while the active VREF "
+        "current is the pin's own. The supply figures are in the "
+        "single-corner table.",
+        table(["Pin", "Unit", "Source", "Active, tt", "Power-down, ff_hot"],
+              pins),
         "Model parameters\n----------------",
         table(header, parameters),
         "Single-corner figures\n---------------------",

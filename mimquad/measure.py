@@ -161,7 +161,8 @@ def _power_at(freq, power, target):
     return p1 + (p2 - p1) * (target - f1) / (f2 - f1)
 
 
-def settle_time(time, signal, edge_time, final, band, hold):
+def settle_time(time, signal, edge_time, final, band, hold,
+                require_step=True):
     """Time from edge_time until the signal stays within final +- band.
 
     The answer is taken at the last exit from the band after the edge, by
@@ -169,7 +170,9 @@ def settle_time(time, signal, edge_time, final, band, hold):
     not stayed within the band for at least `hold` seconds before the record
     ends, so that a slow output reads as a measured miss. An output that is
     already within the band at the edge raises RecordError, because an edge
-    that moves nothing would otherwise read as settled at once.
+    that moves nothing would otherwise read as settled at once. With
+    require_step false such an output reads 0 if it never leaves the band,
+    for a wake whose start state can leave the output where it belongs.
     """
     time, signal = _strictly_increasing(time, signal)
     finite_values(edge_time=edge_time, final=final, band=band, hold=hold)
@@ -183,7 +186,7 @@ def settle_time(time, signal, edge_time, final, band, hold):
 
     # refuse an output that the edge did not move out of the band
     start = float(np.interp(edge_time, time, signal))
-    if abs(start - final) <= band:
+    if require_step and abs(start - final) <= band:
         raise RecordError(f"output is {start:.6g} at the edge, already within "
                           f"{band:.3g} of its final value {final:.6g}, so "
                           "there is no step to settle")
@@ -194,7 +197,10 @@ def settle_time(time, signal, edge_time, final, band, hold):
     signal = np.concatenate(([start], signal[later]))
 
     # find the last exit from the band
-    last = np.flatnonzero(np.abs(signal - final) > band)[-1]
+    outside = np.flatnonzero(np.abs(signal - final) > band)
+    if outside.size == 0:
+        return 0.0 if time[-1] - edge_time >= hold else math.nan
+    last = outside[-1]
     if last == time.size - 1:
         return math.nan
 
@@ -210,18 +216,24 @@ def settle_time(time, signal, edge_time, final, band, hold):
 
 def edge_time(time, signal, threshold, rising=True):
     """First crossing of threshold in the given direction."""
+    crossings = edge_times(time, signal, threshold, rising)
+    if crossings.size == 0:
+        direction = "rising" if rising else "falling"
+        raise RecordError(f"no {direction} crossing of {threshold:.6g}")
+    return float(crossings[0])
+
+
+def edge_times(time, signal, threshold, rising=True):
+    """Every crossing of threshold in the given direction, in time order."""
     time, signal = _strictly_increasing(time, signal)
     finite_values(threshold=threshold)
     below = signal < threshold
     if rising:
-        crossings = np.flatnonzero(below[:-1] & ~below[1:])
+        index = np.flatnonzero(below[:-1] & ~below[1:])
     else:
-        crossings = np.flatnonzero(~below[:-1] & below[1:])
-    if crossings.size == 0:
-        direction = "rising" if rising else "falling"
-        raise RecordError(f"no {direction} crossing of {threshold:.6g}")
+        index = np.flatnonzero(~below[:-1] & below[1:])
 
-    index = crossings[0]
+    # interpolate each crossing
     fraction = ((threshold - signal[index])
                 / (signal[index + 1] - signal[index]))
     return time[index] + fraction * (time[index + 1] - time[index])

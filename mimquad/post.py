@@ -175,6 +175,177 @@ def run_settle(args):
     return [("settle_us", settle * 1e6)], notes
 
 
+def run_wake(args):
+    read_log(args.log)
+    if args.window < args.final_window + args.hold:
+        raise ValueError(f"window of {args.window:.3g} s is shorter than "
+                         "the final window and the hold together")
+    supply = float(environment_value("SIGNOFF_VDD"))
+    threshold = args.threshold if args.threshold is not None else supply / 2
+
+    # start a ramp's wake where VDD reaches the low end of its range, and
+    # 0.1 % lower at a corner that sits there, so that it lies on the ramp
+    powered = min(args.supply_on, supply * (1 - 1e-3))
+
+    wakes = []
+    for case in args.full_scale + args.zero_sum:
+        states = []
+        for track in args.tracks:
+            name = args.raw.format(case=case, track=track)
+            for wake in read_wakes(args, name, supply, threshold, powered):
+                wake.update(case=case, full_scale=case in args.full_scale)
+                wakes.append(wake)
+                states.append(wake["state"])
+
+        # refuse a case whose start states are not the expected ones
+        if sorted(states) != sorted(args.states):
+            raise RecordError(f"{case} wakes from {', '.join(states)}, not "
+                              f"from {', '.join(args.states)}")
+
+    # measure each wake
+    for wake in wakes:
+        measure_wake(args, wake)
+        text = (f"{wake['case']} {wake['state']}: "
+                f"peak {wake['peak'] * 1e3:.4g} mV")
+        if wake["full_scale"]:
+            text += (f", final {wake['swing'] * 1e3:.4g} mV, settled in "
+                     f"{wake['settle'] * 1e6:.4g} us")
+        progress(text)
+    return wake_figures(args.states, wakes)
+
+
+def environment_value(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RecordError(f"{name} is not set")
+    return value
+
+
+def read_wakes(args, name, supply, threshold, powered):
+    """Wake windows of one record, each named by its start state.
+
+    A record begins with a supply ramp with the enable high, and may then
+    hold the enable low for a while any number of times. Each wake runs
+    from VDD reaching `powered` or from an enable edge to the next falling
+    enable edge or the end of the record.
+    """
+    plot = select(load(name), args.signal, args.reference, args.enable,
+                  args.supply)
+    time = scale_of(plot, "time")
+    record = {key: plot.vector(vector).real for key, vector in
+              (("output", args.signal), ("reference", args.reference),
+               ("enable", args.enable), ("supply", args.supply))}
+
+    # find the ramp and name it by its 10 to 90 % rise time
+    vdd = record["supply"]
+    if vdd[0] >= 0.1 * supply:
+        raise RecordError(f"{name}: {args.supply} starts at {vdd[0]:.4g} V, "
+                          "not from 0 V")
+    ramp = measure.edge_times(time, vdd, powered, rising=True)
+    if ramp.size != 1:
+        raise RecordError(f"{name}: {args.supply} rises through "
+                          f"{powered:.4g} V {ramp.size} times, not once")
+    low = measure.edge_time(time, vdd, 0.1 * supply)
+    high = measure.edge_time(time, vdd, 0.9 * supply)
+    starts = [(ramp[0], "ramp_" + duration_name((high - low) / 0.8))]
+    if np.interp(ramp[0], time, record["enable"]) < threshold:
+        raise RecordError(f"{name}: {args.enable} is low when "
+                          f"{args.supply} reaches {powered:.4g} V")
+
+    # pair each enable fall after the ramp with the next rise
+    falls = measure.edge_times(time, record["enable"], threshold, False)
+    rises = measure.edge_times(time, record["enable"], threshold, True)
+    falls, rises = falls[falls > ramp[0]], rises[rises > ramp[0]]
+    if falls.size != rises.size or np.any(rises <= falls) \
+            or np.any(falls[1:] <= rises[:-1]):
+        raise RecordError(f"{name}: {falls.size} enable falls and "
+                          f"{rises.size} rises after the ramp do not pair "
+                          "into sleeps")
+    starts += [(rise, "sleep_" + duration_name(rise - fall))
+               for fall, rise in zip(falls, rises)]
+
+    # close each window at the next fall
+    ends = list(falls) + [time[-1]]
+    return [dict(record, time=time, start=start, end=end, state=state,
+                 source=name)
+            for (start, state), end in zip(starts, ends)]
+
+
+def duration_name(seconds):
+    """A duration to two significant digits, such as 20ns or 2us."""
+    if seconds >= 1e-6:
+        value, unit = seconds * 1e6, "us"
+    else:
+        value, unit = seconds * 1e9, "ns"
+    return f"{float(f'{value:.2g}'):g}".replace(".", "p") + unit
+
+
+def measure_wake(args, wake):
+    time = wake["time"]
+    inside = (time >= wake["start"]) & (time <= wake["end"])
+    length = wake["end"] - wake["start"]
+    if length < args.window * (1 - 1e-3) or np.count_nonzero(inside) < 2:
+        raise RecordError(f"{wake['source']}: the window after "
+                          f"{wake['state']} lasts {length * 1e6:.4g} us, "
+                          f"not {args.window * 1e6:.4g} us")
+    swing = wake["output"] - wake["reference"]
+    start = np.interp(wake["start"], time, swing)
+    wake["peak"] = float(max(abs(start), np.max(np.abs(swing[inside]))))
+    if not wake["full_scale"]:
+        return
+
+    # average the end of the window for the final value
+    tail = inside & (time >= wake["end"] - args.final_window)
+    final = window_mean(time[tail], wake["output"][tail])
+    wake["swing"] = final - window_mean(time[tail], wake["reference"][tail])
+    band = args.band * abs(wake["swing"])
+    if band == 0:
+        raise RecordError(f"{wake['source']}: {args.signal} ends on "
+                          f"{args.reference}, so there is no swing to "
+                          "settle to")
+
+    # a wake that does not settle within its window is an error, not a
+    # figure, because the window is shorter than the wakeup row's limit
+    upto = time <= wake["end"]
+    settle = measure.settle_time(time[upto], wake["output"][upto],
+                                 wake["start"], final, band, args.hold,
+                                 require_step=False)
+    if math.isnan(settle):
+        raise RecordError(f"{wake['source']}: {args.signal} did not settle "
+                          f"after {wake['state']}; it did not stay within "
+                          f"{band * 1e3:.4g} mV of {final:.6g} V for "
+                          f"{args.hold * 1e6:.4g} us before the window ends "
+                          f"at {wake['end'] * 1e6:.6g} us")
+    wake["settle"] = settle
+    wake["overshoot"] = wake["peak"] - abs(wake["swing"])
+
+
+def wake_figures(states, wakes):
+    """Worst figures over the wakes, then the worst of each start state."""
+    full = [wake for wake in wakes if wake["full_scale"]]
+    zero = [wake for wake in wakes if not wake["full_scale"]]
+    figures, notes = [], []
+    for name, group, key, scale in (("excursion_v", full, "peak", 1),
+                                    ("glitch_v", zero, "peak", 1),
+                                    ("settle_us", full, "settle", 1e6),
+                                    ("overshoot_v", full, "overshoot", 1)):
+        if not group:
+            continue
+        worst = max(group, key=lambda wake: wake[key])
+        figures.append((name, worst[key] * scale))
+        notes.append(f"worst {name}: {worst['state']}, {worst['case']}")
+
+    # worst of each start state
+    for state in dict.fromkeys(states):
+        for name, group, key, scale in (("excursion_v", full, "peak", 1),
+                                        ("settle_us", full, "settle", 1e6),
+                                        ("glitch_v", zero, "peak", 1)):
+            values = [wake[key] for wake in group if wake["state"] == state]
+            if values:
+                figures.append((f"{state}_{name}", max(values) * scale))
+    return figures, notes
+
+
 def window_mean(time, values):
     time = measure.finite_samples("time", time)
     values = measure.finite_samples("signal", values)
@@ -200,6 +371,13 @@ def number_list(text):
     except ValueError:
         raise argparse.ArgumentTypeError(f"'{text}' is not a list of numbers") \
             from None
+
+
+def name_list(text):
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names:
+        raise argparse.ArgumentTypeError(f"'{text}' names nothing")
+    return names
 
 
 def build_parser():
@@ -244,6 +422,32 @@ def build_parser():
     settle.add_argument("--final-window", type=float, default=2e-6)
     settle.set_defaults(handler=run_settle)
 
+    wake = kinds.add_parser("wake", help="wake-up from every start state")
+    wake.add_argument("--raw", default="excursion_{case}_{track}.raw",
+                      help="record name with {case} and {track}")
+    wake.add_argument("--full-scale", type=name_list, required=True,
+                      help="cases with every synapse at full scale")
+    wake.add_argument("--zero-sum", type=name_list, default=[],
+                      help="cases whose sum is zero, judged for glitch only")
+    wake.add_argument("--tracks", type=name_list, required=True,
+                      help="records of each case, each from a supply ramp")
+    wake.add_argument("--states", type=name_list, required=True,
+                      help="start states that every case must wake from")
+    wake.add_argument("--signal", default="v(out)")
+    wake.add_argument("--reference", default="v(vref)")
+    wake.add_argument("--enable", default="v(en)")
+    wake.add_argument("--supply", default="v(vddr)")
+    wake.add_argument("--threshold", type=float,
+                      help="enable threshold in V, else SIGNOFF_VDD / 2")
+    wake.add_argument("--supply-on", type=float, default=1.14,
+                      help="supply in V at which a ramp's wake starts")
+    wake.add_argument("--window", type=float, required=True,
+                      help="least time awake after each wake, in s")
+    wake.add_argument("--band", type=float, default=0.01)
+    wake.add_argument("--hold", type=float, default=2e-6)
+    wake.add_argument("--final-window", type=float, default=1e-6)
+    wake.set_defaults(handler=run_wake)
+
     fullscale = kinds.add_parser("fullscale", help="quadrant current error")
     fullscale.add_argument("--raw", default="fullscale.raw")
     fullscale.add_argument("--current", default="i_out")
@@ -252,7 +456,7 @@ def build_parser():
     fullscale.add_argument("--full-scale", type=float, default=1e-6)
     fullscale.set_defaults(handler=run_fullscale)
 
-    for kind in (thd, noise, settle, fullscale):
+    for kind in (thd, noise, settle, wake, fullscale):
         kind.add_argument("--log", default="run.log")
     return parser
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from mimquad import RecordError
-from mimquad.measure import (check_log, check_span, edge_time,
+from mimquad.measure import (check_log, check_span, edge_time, edge_times,
                              integrated_noise, settle_time, thd_db,
                              worst_deviation_pct)
 from mimquad.raw import read_raw, select
@@ -390,6 +390,26 @@ def test_settle_refuses_output_already_settled(swing):
         settle_time(time, output, EDGE, 0.6 + swing, BAND, 20e-6)
 
 
+@pytest.mark.parametrize("swing", [0.2, -0.2])
+def test_settle_without_step_reads_zero(swing):
+    time = enable_and_output()[0]
+    output = np.full(time.size, 0.6 + swing)
+    assert settle_time(time, output, EDGE, 0.6 + swing, BAND, 20e-6,
+                       require_step=False) == 0.0
+    assert math.isnan(settle_time(time, output, time[-1] - 10e-6,
+                                  0.6 + swing, BAND, 20e-6,
+                                  require_step=False))
+
+
+def test_settle_without_step_takes_later_exit():
+    # start within the band, then leave it on a bump
+    time, _, output = enable_and_output()
+    output = np.full(time.size, 0.8) + bump(time, 100e-6, 5 * BAND)
+    value = settle_time(time, output, EDGE, 0.8, BAND, 20e-6,
+                        require_step=False)
+    assert value == pytest.approx(100e-6 + 0.8e-6 - EDGE, rel=1e-6)
+
+
 def test_settle_refuses_output_that_moved_before_the_edge():
     # step the output 20 us early, so that it is settled at the edge
     time, _, output = enable_and_output()
@@ -421,6 +441,28 @@ def test_settle_keeps_later_of_equal_time_points():
     output = np.where(np.arange(time.size) < 3, 0.0, 1.0)
     value = settle_time(time, output, 0.5e-6, 1.0, 0.1, 10e-6)
     assert value == pytest.approx(1.4e-6, rel=1e-9)
+
+
+def test_edges_in_time_order():
+    time = np.linspace(0, 100e-6, 10001)
+    high = (((time > 20.005e-6) & (time < 39.995e-6))
+            | (time > 60.005e-6))
+    enable = np.where(high, 1.2, 0.0)
+    assert edge_times(time, enable, 0.6) == pytest.approx(
+        [20.005e-6, 60.005e-6], abs=1e-12)
+    assert edge_times(time, enable, 0.6, rising=False) == pytest.approx(
+        [39.995e-6], abs=1e-12)
+    assert edge_times(time, np.zeros(time.size), 0.6).size == 0
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_edges_refuse_non_finite(bad):
+    time, enable, _ = enable_and_output()
+    enable[len(enable) // 2] = bad
+    with pytest.raises(RecordError, match="finite"):
+        edge_times(time, enable, 0.6)
+    with pytest.raises(ValueError, match="finite"):
+        edge_times(time, np.zeros(time.size), bad)
 
 
 def test_edge_takes_first_of_two():

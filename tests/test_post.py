@@ -1,9 +1,12 @@
 """Post command line tests."""
 
 import math
+import shutil
 
+import numpy as np
 import pytest
 
+from conftest import write_raw
 from mimquad import RecordError
 from mimquad.post import log_figure, window_mean
 
@@ -332,3 +335,121 @@ def test_log_figure_takes_last_line():
 def test_log_figure_refused(text, reason):
     with pytest.raises(RecordError, match=reason):
         log_figure(text, "rt")
+
+
+# wake-up from every start state, on first-order records
+
+WAKE_TAU = 0.3e-6
+WAKE_WINDOW = 10e-6
+WAKE_SLEEPS = (20e-9, 2e-6)
+WAKE_STATES = "ramp_2us,sleep_20ns,sleep_2us"
+WAKE = ["wake", "--full-scale", "positive,negative", "--zero-sum", "zero",
+        "--tracks", "ramp2", "--states", WAKE_STATES,
+        "--window", str(WAKE_WINDOW)]
+
+
+def wake_record(swing, glitch=0.0, tau=WAKE_TAU, sleeps=WAKE_SLEEPS,
+                ramp=2e-6, start=0.0, end_early=0.0, glitch_at=50e-9):
+    """VDD ramp with EN tied to it, then EN low for each sleep.
+
+    OUT rests on VREF until each wake and rises to VREF + swing with time
+    constant tau. A glitch with a flat top 20 ns wide is added glitch_at
+    after each wake.
+    """
+    corners = [(0.0, 0.0), (ramp, 1.2)]
+    wake = ramp * 1.14 / 1.2
+    wakes = [wake]
+    fall = ramp + WAKE_WINDOW
+    for sleep in sleeps:
+        corners += [(fall, 1.2), (fall + 1e-9, 0.0), (fall + sleep, 0.0),
+                    (fall + sleep + 1e-9, 1.2)]
+        wakes.append(fall + sleep + 0.5e-9)
+        fall += sleep + WAKE_WINDOW
+    stop = fall - end_early
+    time = np.unique(np.concatenate([np.arange(0, stop, 5e-9), [stop]]
+                                    + [[point] for point, _ in corners]))
+    vdd = np.interp(time, [0, ramp, stop], [start, 1.2, 1.2])
+    enable = np.interp(time, *zip(*corners))
+    vref = vdd / 2
+    out = vref.copy()
+    for begin, finish in zip(wakes, wakes[1:] + [stop + 1]):
+        awake = (time >= begin) & (time < finish)
+        after = time[awake] - begin
+        out[awake] += (-swing * np.expm1(-after / tau)
+                       + glitch * np.clip(1.5 - np.abs(after - glitch_at)
+                                          / 20e-9, 0, 1))
+    return {"time": ("time", time), "v(out)": ("voltage", out),
+            "v(vref)": ("voltage", vref), "v(en)": ("voltage", enable),
+            "v(vddr)": ("voltage", vdd)}
+
+
+@pytest.fixture
+def wake_folder(tmp_path, cases):
+    def make(**changes):
+        shutil.copy(cases / "wakeup" / "run.log", tmp_path / "run.log")
+        for case, swing, glitch in (("positive", 0.2, 0.0),
+                                    ("negative", -0.25, 0.0),
+                                    ("zero", 0.0, 0.08)):
+            options = dict(swing=swing, glitch=glitch)
+            options.update(changes.get(case, {}))
+            write_raw(tmp_path / f"excursion_{case}_ramp2.raw",
+                      wake_record(**options), "Transient Analysis")
+        return tmp_path
+
+    return make
+
+
+def test_wake(post, wake_folder):
+    run = post(wake_folder(), *WAKE)
+    assert run.returncode == 0, run.stdout
+    settle = WAKE_TAU * math.log(100) * 1e6
+    assert run.figures["excursion_v"] == pytest.approx(0.25, rel=1e-6)
+    assert run.figures["glitch_v"] == pytest.approx(0.08, rel=1e-3)
+    assert run.figures["settle_us"] == pytest.approx(settle, rel=1e-3)
+    assert run.figures["overshoot_v"] == pytest.approx(0, abs=1e-6)
+    for state in WAKE_STATES.split(","):
+        assert run.figures[f"{state}_excursion_v"] == pytest.approx(
+            0.25, rel=1e-6)
+        assert run.figures[f"{state}_settle_us"] == pytest.approx(
+            settle, rel=1e-3)
+        assert run.figures[f"{state}_glitch_v"] == pytest.approx(
+            0.08, rel=1e-3)
+    assert "worst glitch_v: ramp_2us, zero" in run.lines
+
+
+def test_wake_overshoot(post, wake_folder):
+    # step 0.1 V beyond the final value 3 us after every negative wake
+    run = post(wake_folder(negative=dict(glitch=-0.1, glitch_at=3e-6)),
+               *WAKE)
+    assert run.returncode == 0, run.stdout
+    assert run.figures["overshoot_v"] == pytest.approx(0.1, rel=1e-3)
+    assert run.figures["excursion_v"] == pytest.approx(0.35, rel=1e-3)
+    assert run.figures["settle_us"] == pytest.approx(3.03, rel=1e-2)
+    assert "worst overshoot_v: ramp_2us, negative" in run.lines
+
+
+def test_wake_slow_settle_refused(post, wake_folder):
+    run = post(wake_folder(positive=dict(tau=4e-6)), *WAKE)
+    assert_failed(run, "did not settle after ramp_2us")
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (dict(sleeps=(20e-9,)), "not from ramp_2us, sleep_20ns, sleep_2us"),
+    (dict(sleeps=(20e-9, 3e-6)), "sleep_3us"),
+    (dict(end_early=1e-6), "lasts 9 us, not 10 us"),
+    (dict(start=0.6), "not from 0 V"),
+])
+def test_wake_start_states_checked(post, wake_folder, changes, reason):
+    run = post(wake_folder(negative=changes), *WAKE)
+    assert_failed(run, reason)
+
+
+def test_wake_missing_record(post, wake_folder):
+    folder = wake_folder()
+    (folder / "excursion_zero_ramp2.raw").unlink()
+    assert_failed(post(folder, *WAKE), "cannot be read")
+
+
+def test_wake_settles_to_reference_refused(post, wake_folder):
+    run = post(wake_folder(positive=dict(swing=0.0)), *WAKE)
+    assert_failed(run, "no swing to settle to")
