@@ -58,6 +58,7 @@ records: venv layout
 	signoff sim benches/records.toml model thd --corner $(CORNERS)
 	signoff sim benches/records.toml weighted_sum --corner tt
 	signoff sim benches/records.toml slow_edge supply_sweep --corner ss_cold,ff_hot
+	signoff sim benches/records.toml short_sleep --corner $(CORNERS)
 	$(PYTHON) -m mimquad.records report --sim build/signoff/records.sim.model+thd \
 	  --vectors tests/cases/generated/ecg/features.csv --weighted build/signoff/records.sim.weighted_sum
 

@@ -20,20 +20,22 @@ let high_limit = supply - 0.1
 * Ramp EN over 500 us each way. Against 1 ms ramps at ss_cold and ff_hot every EN level moved by
 * 1 mV or less and the totals by under 0.05 nA, and the start of the ramp moves the total by 0.15 nA.
 let ramp = 500u
-let hold = 20u
+let hold = 60u
 let settled = hold / 2
 let top = 0.7 * supply
 let bottom = 0.3 * supply
 let rise_end = hold + ramp
 let fall_end = hold + ramp
 
-* Ramp EN up from the power-down operating point to 0.7 VDD
+* Ramp EN up from power-up with EN low to 0.7 VDD
+* The run starts from every node at 0 V, because at ss_cold the power-down operating point needed
+* the transient fallback; after 60 us it gives VIL at ff_hot within 1e-5 VDD of that start.
 * The step is held to 100 ns, because with 1 us ngspice stopped with 'timestep too small' as the
 * row woke. The run stops once ENB is low, because the wake window that follows needs 10 ns steps.
 alter @ven[pwl] = [ 0 0 $&hold 0 $&rise_end $&top ]
 save v(en) v(xrow.enb) i(vdd) i(vref) i(ven) i(vinp0) i(vinn0) i(vwp0) i(vwn0) i(vinp1) i(vinn1) i(vwp1) i(vwn1) i(vinp2) i(vinn2) i(vwp2) i(vwn2) i(vinp3) i(vinn3) i(vwp3) i(vwn3)
 stop when v(xrow.enb) < $&low_limit
-tran 100n $&rise_end 0 100n
+tran 100n $&rise_end 0 100n uic
 delete all
 
 * Refuse a run that stopped short of both the end of the ramp and a low ENB
