@@ -317,7 +317,8 @@ Output sink short at ss, 0 C
    NBT fingers, and every operating point of the mac, thd and stability
    benches converges without the transient fallback. The sink's extra
    leakage from OUT in power-down raised the power-down total from 186 to
-   212 nA at ff_hot, over its 200 nA row, which is listed as open. Three
+   212 nA at ff_hot, over its 200 nA row (mended by the switch under the
+   sink, "Sink leakage in power-down" below). Three
    tries failed on the way (``signoff sim`` of mac, powerdown and stability
    at the corners named):
 
@@ -507,6 +508,163 @@ Crossings after settling
    and the nominal offset 12.8 nA at most (ff_cold_high). No crossing run
    fell back to a transient operating point. The four misses are listed in
    ``signoff/pending``.
+
+Wake-up, enable and power-down
+------------------------------
+
+Figures in this section come from ``signoff sim signoff/mimquad.toml
+BENCH`` on the extracted array at the five CI corners, or from scratch
+decks built from the run's netlist where the entry says so.
+
+Sink leakage in power-down
+   The output sink XM6 (nine NBT fingers) leaked 117 nA from OUT at
+   ff_hot with its gate at VSS, and the clamp drew it from VREF, so the
+   power-down total read 212 nA (powerdown bench, ff_hot). A switch of
+   20 um / 0.13 um on ENBUF under the sink now stacks with it in
+   power-down, and the stack leaks 12 nA. A switch of 20 um / 0.5 um
+   leaked 59 nA as a stack and one of 10 um / 0.5 um 62 nA, because the
+   short device's threshold is higher. Its on-resistance of a few tens of
+   ohms costs the sink under 1 % of its current. The total reads
+   112.9 to 126.6 nA over the common-mode square at ff_hot with the
+   other changes below, against the 160 nA of its row.
+
+EN input drew current at a logic low
+   A single inverter on EN drew 204 nA at EN = 0.2 V and 552 nA at 0.3 V
+   at ff_hot (review E7). At ff_hot a 0.15 um / 10 um NMOS already carries
+   180 nA at 0.36 V, because its threshold there is near 0.15 V, so no
+   ratio of one NMOS to one PMOS keeps both the current and a threshold
+   near VDD / 2. The input stage is now four 0.15 um / 10 um NMOS in series
+   against a 0.3 um / 10 um PMOS, followed by an inverter that restores the
+   slow edge, ahead of the old buffer. A DC sweep of the bare stage read
+   51 nA at 0.3 VDD at ff_hot and a threshold of 0.49 to 0.53 VDD over the
+   corners. The enable bench now ramps EN over 500 us each way rather than
+   sweeping the whole row in DC, which failed at ss_cold and took eight
+   minutes for three corners.
+
+Wake window held open by the solver
+   With a device that held the delay empty while the bias was low, the
+   stability bench found no operating point at ss_cold at any of its
+   points, and THD at ss_cold with the inputs low and the weights high was
+   refused for a failed gmin step (``signoff run`` in a scratch copy). The
+   delay node charged from VDDS through 680 kOhm, so every gmin step above
+   about 1.5 uS held it low and opened the wake window, whose bypass and
+   extra sink then folded the row. Tying WAKE low made all three points of
+   the stability bench converge at once, without gmin stepping. The delay
+   capacitor now sits between VDDS and DLY, and the resistor takes DLY to
+   VSS, so DLY rests at VSS while awake and no solver step can open the
+   window. At a wake VDDS lifts DLY through the capacitor and the window
+   stays open until DLY falls through the inverter's threshold, about
+   0.9 us, as before. In the clean-clone run of d955251 no row was left
+   without a value, and only the enable bench's power-down operating point
+   at ss_cold fell back to a transient; that ramp now starts from
+   power-up with EN low, which gives the same VIL at ff_hot within
+   1e-5 VDD (``signoff sim`` at ss_cold, tt and ff_hot).
+
+Short sleeps and supply ramps (E3)
+   The delay capacitor was emptied only by XDLYRESET, 0.15 um / 0.13 um on
+   ENB, too slow for a 20 ns sleep, and on a supply ramp with EN tied high
+   it charged with VDDS, so the window closed about one RC after the ramp
+   began. Now XDLYRESET, 1 um / 0.13 um, shorts the capacitor within 10 ns
+   of EN falling, so every sleep arms the window. On a ramp a capacitor
+   of 0.2 pF from VDD lifts BIASLOW, which holds DLY at VDDS until NBT
+   carries its current, and XREADYN then releases it. BIASLOW has no DC
+   pull-up, so it cannot hold the window in an operating point. It first
+   floated to 0.49 V in power-down at ss_cold, where the hold inverter
+   then drew 1.6 uA, so a small NMOS on ENB keeps it at VSS while EN is
+   low. Without the hold, ramps of 4 us dip to VREF - 0.344 V at ss_cold
+   and VREF - 0.329 V at ff_cold_wcs (scratch decks, negative full scale,
+   2 pF), which the planted fault ramp_hold_left_out repeats against the
+   wakeup_excursion row.
+
+OUT fell after sleeps of 20 to 100 ns
+   After the mends above OUT still fell to VREF - 0.359 V at ff_cold_wcs
+   and VREF - 0.318 V at ss_cold after EN low for 20 ns (negative full
+   scale, 2 pF, scratch decks). Two causes were found by printing the
+   nodes around the pulse. The NMOS mirror gates keep most of their
+   charge through a short sleep while the open feedback switch leaves SUM
+   to them, and XPBDOWN pulled PB to VSS within the pulse, so that every
+   PMOS copy woke fully on and the mirrors were overdriven. Then the wake
+   sink, biased by an NBT that a short sleep leaves up, pulled OUT down
+   while the hold-off still kept the output PMOS off. XPBDOWN is now
+   0.15 um / 10 um, so PB follows VDDS in a short sleep and reaches VSS
+   only in a long one, and the wake sink is gone, since the nine-finger
+   sink covers the surplus it was added for. The same pulse then reads
+   VREF - 0.268 V at ff_cold_wcs against a final -0.267 V. A boost of NBT
+   during the window was tried and made the short sleeps worse
+   (VREF - 0.332 V at ff_cold_wcs).
+
+Zero-sum glitch after a long sleep
+   With the mends above the wakeup bench read a zero-sum glitch of
+   0.257 V at ff_hot and 0.175 V at ss_hot after the 200 us sleep, against
+   0.04 V after 2 us. Asleep, leakage pulled VDDT to 0.46 V at ff_hot and
+   the Miller node with it, so at the wake X fell with that node once the
+   hold-off let go, and the output PMOS lifted OUT before NBT biased the
+   sink. VDDT held at VDD in sleep turned the glitch negative (-0.263 V),
+   and holding the Miller node instead of X made it no better. A PMOS
+   diode of 0.15 um / 40 um (four 10 um devices in series) now keeps VDDT
+   near the level that X takes when awake. It adds about 20 nA to the VDD
+   current at ff_hot in power-down.
+
+Slow EN edge
+   ``signoff sim benches/records.toml slow_edge --corner ss_cold,ff_hot``
+   wakes the row, every synapse at full scale, by a 1 ns and by a 1 us EN
+   edge. ENI, ENX, ENB and ENBUF each cross VDD / 2 once on either edge,
+   so nothing oscillates. The peak VDD current is the same to 0.1 uA
+   (132 uA at ss_cold, 215 uA at ff_hot), and the charge drawn in the
+   first 5 us is lower on the slow edge, because the row wakes later. The
+   settled output agrees to five digits.
+
+Minimum EN low time
+   The shortest sleep in the wakeup bench is 20 ns. ``signoff sim
+   benches/records.toml short_sleep`` at the five CI corners wakes the row
+   at full scale with 2 pF alone and then pulls EN low for 5, 10 and
+   15 ns. The input stage absorbs 5 ns at every corner and 10 ns at tt,
+   ss_cold and ss_hot. At 15 ns every corner arms the wake window and OUT
+   stays within VREF +- 0.28 V. At 10 ns the pulse reaches the headers at
+   ff_hot and ff_cold_wcs without arming the window, and OUT reaches
+   VREF + 0.305 V and VREF - 0.311 V at ff_cold_wcs, past the 0.3 V of the
+   excursion row. EN must therefore stay low for 20 ns or more, or for
+   5 ns or less.
+
+Enable path: worst-corner figures
+   The clean-clone run of ``.ci/run`` of d955251 (19 min 2 s on 8 cores,
+   while two record benches ran beside it for about a minute) ended SIGNOFF
+   OPEN on op_top_margin alone, with all four planted faults caught and
+   431 tests passed. The rows that this work added or changed read:
+
+   ====================  ==================  ===========  ======================
+   Row                   Limit               Worst        Where
+   ====================  ==================  ===========  ======================
+   powerdown_total       at most 160 nA      126.65 nA    ff_hot cmpoint=4
+   powerdown             at most 200 nA      52.07 nA     ff_hot
+   enable_vil            at least 0.3 VDD    0.3714 VDD   ff_hot
+   enable_vih            at most 0.7 VDD     0.5256 VDD   ff_hot
+   wakeup                at most 20 us       2.370 us     ff_hot
+   wakeup_excursion      at most 0.3 V       0.2904 V     ss_cold
+   wakeup_glitch         at most 0.15 V      0.1242 V     ff_hot
+   wakeup_ramp           at most 0.3 V       0.2672 V     ff_cold_wcs
+   ====================  ==================  ===========  ======================
+
+   The worst excursion is the 60 ns sleep at ss_cold with the sum
+   negative and 2 pF alone, the worst glitch the 2 us ramp at ff_hot, and
+   the longest wake-up the 20 us ramp at ff_hot, counted from VDD reaching
+   1.14 V while VDD still rises for 1.9 us. Two targets beside the rows
+   are missed: the wake-up reads 1.56 to 2.37 us against 1.5 us, and the
+   glitch 0.124 V at ff_hot against 0.1 V. Every other row holds within
+   10 % of the baseline table under "Settled synapse": the offset sigma
+   reads 24.4 nA, power 173.2 uW and the least phase margin 57.5 degrees.
+   The CI time grew with the wakeup bench (about 4 min a corner with the
+   machine loaded) and is over the 10 minute target.
+
+Timestep too small in the new benches
+   The wakeup bench stopped with 'timestep too small' at node VREF as the
+   wake window closed after the 20 ns sleep at ff_hot, with breakpoints
+   every 40 ns; it runs with 20 ns. The enable bench stopped the same way
+   at ss_cold on the falling ramp, first as the clamp joined OUT to VREF
+   and then, with the ramp ended once ENB is past VDD / 2, as the input
+   stage switched. That ramp now holds the step to 50 ns. Trapezoidal
+   integration also cleared it, and a looser reltol of 1e-3 moved the
+   failure to the rising ramp.
 
 Layout
 ------

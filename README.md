@@ -20,47 +20,51 @@ Full scale is +-1 uA a synapse at +-100 mV on input and weight (G = 100 uA/V^2).
 
 The user guide of the macro, with its ports, operating conditions, characteristics per corner and curves, is the [datasheet](doc/datasheet.rst).
 
-Every row that runs a synapse simulates the extraction of the drawn array (`build/layout/synapse_array.gds`, wiring capacitance only) beside the schematic bias and TIA; the op and follower_loop rows run the schematic synapse, because they probe device currents and inner nodes. The table gives each row of `signoff/mimquad.toml` at its worst corner and common-mode point, from a clean-clone run of `.ci/run` on 8 cores; the run of the final commit took 12 min 43 s and gave the same figures. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, slow passives), ss_hot (1.14 V, 85 C, slow passives), ff_hot (1.26 V, 85 C, fast passives) and ff_cold_wcs (1.26 V, 0 C, slow passives). cmpoint selects the common modes: 0 is the centre (0.3 V and 0.8 V), and 1 to 4 the corners of the +-25 mV square (1 both low, 2 inputs low and weights high, 3 inputs high and weights low, 4 both high).
+Every row that runs a synapse simulates the extraction of the drawn array (`build/layout/synapse_array.gds`, wiring capacitance only) beside the schematic bias and TIA; the op and follower_loop rows run the schematic synapse, because they probe device currents and inner nodes. The table gives each row of `signoff/mimquad.toml` at its worst corner and common-mode point, from the clean-clone run of `.ci/run` of commit d955251 on 8 cores, which took 19 min 2 s. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, slow passives), ss_hot (1.14 V, 85 C, slow passives), ff_hot (1.26 V, 85 C, fast passives) and ff_cold_wcs (1.26 V, 0 C, slow passives). cmpoint selects the common modes: 0 is the centre (0.3 V and 0.8 V), and 1 to 4 the corners of the +-25 mV square (1 both low, 2 inputs low and weights high, 3 inputs high and weights low, 4 both high).
 
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fullscale | at most 10 | 0.73789 % | tt | met |
-| mac | at least 0.1, at most 0.3 | 0.1187 V | ff_hot | met |
-| thd | at most -30 | -54.395 dB | ss_cold | met |
-| thd_stretch | at most -40 | -54.395 dB | ss_cold | met (stretch) |
-| bandwidth | at least 100 | 790.84 kHz | ss_hot | met |
+| fullscale | at most 10 | 0.73878 % | tt | met |
+| mac | at least 0.1, at most 0.3 | 0.11862 V | ff_hot | met |
+| thd | at most -30 | -54.396 dB | ss_cold | met |
+| thd_stretch | at most -40 | -54.396 dB | ss_cold | met (stretch) |
+| bandwidth | at least 100 | 790.51 kHz | ss_hot | met |
 | noise | at most 4 | 1.1486 nA rms | ff_cold_wcs | met |
 | noise_stretch | at most 2 | 1.1486 nA rms | ff_cold_wcs | met (stretch) |
-| offset | at most 60 | 32.124 nA | tt, sigma of 30 samples | met |
-| power | at most 240 | 173.5 uW | tt | met |
-| powerdown | at most 200 | 23.564 nA | ff_hot | met |
-| wakeup | at most 20 | 1.8137 us | ss_hot | met |
-| stability | at least 45 | 57.274 deg | ff_cold_wcs | met |
-| model | at most 5 | 0.48934 % | ss_cold | met |
+| offset | at most 60 | 24.408 nA | tt, sigma of 30 samples | met |
+| power | at most 240 | 173.22 uW | tt | met |
+| powerdown | at most 200 | 52.074 nA | ff_hot | met |
+| wakeup | at most 20 | 2.3701 us | ff_hot | met |
+| stability | at least 45 | 57.509 deg | ff_cold_wcs | met |
+| model | at most 5 | 0.48925 % | ss_cold | met |
 | op_quad_margin | at least 0 | 78.394 mV | ss_cold cmpoint=3 | met |
-| op_overdrive_low | at least 0.07 | 0.070803 V | ss_hot cmpoint=2 | met |
+| op_overdrive_low | at least 0.07 | 0.070787 V | ss_hot cmpoint=2 | met |
 | op_overdrive_high | at most 0.2 | 0.19893 V | ff_cold_wcs cmpoint=3 | met |
-| op_follower | at least 3.5 | 4.2337 uA | ss_hot cmpoint=3 | met |
+| op_follower | at least 3.5 | 4.2333 uA | ss_hot cmpoint=3 | met |
 | op_follower_full_scale | at least 3.5 | 4.1807 uA | ss_cold cmpoint=3 | met |
-| op_source_margin | at least 0 | 6.9672 mV | ff_hot cmpoint=3 | met |
-| op_top_margin | at least 0 | -58.643 mV | ss_hot cmpoint=2 | missed |
+| op_source_margin | at least 0 | 8.0984 mV | ff_hot cmpoint=3 | met |
+| op_top_margin | at least 0 | -58.669 mV | ss_hot cmpoint=2 | missed |
 | follower_loop | at least 45 | 54.498 deg | ss_cold cmpoint=2 | met |
-| op_overdrive_peak_low | at least -0.04 | -0.02563 V | ss_hot cmpoint=2 | met |
+| op_overdrive_peak_low | at least -0.04 | -0.025644 V | ss_hot cmpoint=2 | met |
 | op_overdrive_peak_high | at most 0.31 | 0.29208 V | ff_cold_wcs cmpoint=3 | met |
 | thd_common_mode | at most -30 | -51.239 dB | ss_cold cmpoint=2 | met |
-| stability_common_mode | at least 45 | 55.002 deg | ff_cold_wcs cmpoint=2 | met |
-| odd_input | at most 30 | 20.236 nA | tt, sigma of 30 samples | met |
-| odd_weight | at most 30 | 18.239 nA | tt, sigma of 30 samples | met |
-| mac_positive | at least 0.1, at most 0.3 | 0.10603 V | ff_hot cmpoint=2 | met |
-| mac_negative | at least -0.3, at most -0.1 | -0.10548 V | ff_hot cmpoint=2 | met |
-| offset_nominal | at least -20, at most 20 | -17.081 nA | ss_cold cmpoint=3 | met |
-| offset_nominal_stretch | at least -10, at most 10 | -17.081 nA | ss_cold cmpoint=3 | missed (stretch) |
-| model_offset | at least -20, at most 20 | 11.751 nA | ff_cold_wcs | met |
-| powerdown_total | at most 200 | 212.13 nA | ff_hot | missed |
-| wakeup_excursion | at most 0.3 | 0.27806 V | ss_cold | met |
+| stability_common_mode | at least 45 | 55.234 deg | ff_cold_wcs cmpoint=2 | met |
+| odd_input | at most 30 | 19.549 nA | tt, sigma of 30 samples | met |
+| odd_weight | at most 30 | 12.287 nA | tt, sigma of 30 samples | met |
+| mac_positive | at least 0.1, at most 0.3 | 0.10599 V | ff_hot cmpoint=2 | met |
+| mac_negative | at least -0.3, at most -0.1 | -0.10535 V | ff_hot cmpoint=2 | met |
+| offset_nominal | at least -20, at most 20 | -17.078 nA | ss_cold cmpoint=3 | met |
+| offset_nominal_stretch | at least -10, at most 10 | -17.078 nA | ss_cold cmpoint=3 | missed (stretch) |
+| model_offset | at least -20, at most 20 | 11.757 nA | ff_cold_wcs | met |
+| powerdown_total | at most 160 | 126.65 nA | ff_hot cmpoint=4 | met |
+| enable_vil | at least 0.3 | 0.37145 VDD | ff_hot | met |
+| enable_vih | at most 0.7 | 0.52562 VDD | ff_hot | met |
+| wakeup_excursion | at most 0.3 | 0.29041 V | ss_cold | met |
+| wakeup_glitch | at most 0.15 | 0.12415 V | ff_hot | met |
+| wakeup_ramp | at most 0.3 | 0.26724 V | ff_cold_wcs | met |
 
-The run ends SIGNOFF OPEN. Two rows are open in `signoff/pending` with their reasons: op_top_margin, shown out of reach in this follower topology by four recorded attempts (`signoff/attempts/`), and powerdown_total, which the larger output sink of the TIA raised to 212 nA; the planted feedback-switch fault, whose row is powerdown_total, is open with it. `signoff/synapse_array.toml` ends SIGNOFF PASS. signoff prints each row of `signoff/mimquad.toml` as met "on the schematic", because the bias and the TIA in the same netlist have no layout; the array in those runs is the extraction of the GDS, as the run's netlist `build/signoff/mimquad/netlists/synapse_array.spice` shows. The per-corner tables of the [datasheet](doc/datasheet.rst) are from an earlier run and are brought up to date with the documents.
+The run ends SIGNOFF OPEN on one row, op_top_margin, which is open in `signoff/pending`, shown out of reach in this follower topology by four recorded attempts (`signoff/attempts/`). All four planted faults are caught. `signoff/synapse_array.toml` ends SIGNOFF PASS. signoff prints each row of `signoff/mimquad.toml` as met "on the schematic", because the bias and the TIA in the same netlist have no layout; the array in those runs is the extraction of the GDS, as the run's netlist `build/signoff/mimquad/netlists/synapse_array.spice` shows. The per-corner tables and the wake-up plot of the [datasheet](doc/datasheet.rst) are from an earlier run and are brought up to date with the documents. The enable bench now starts its rising ramp from power-up rather than from the power-down operating point (after d955251), which moved VIL at ff_hot by less than 1e-5 VDD in `signoff sim`.
 
 `make crossings` (ten crossings of process, supply, temperature and passives outside CI, extracted array, op on the schematic synapse) misses four rows at ff, 85 C, 1.14 V and the sf and fs crossings at 85 C, each with the inputs 25 mV low and the weights 25 mV high: the mac swing (0.080 V), the overdrive at zero input (0.036 V) and at the peaks (-0.059 V), and the follower's top-device margin (-105.6 mV). They are listed in `signoff/pending`, and the design notes give the run.
 
@@ -95,7 +99,7 @@ The picture is written by `make plot` (`layout/plot.py`).
 | VREF | input | mid-supply | transimpedance reference |
 | OUT | output | VREF +-0.3 V | neuron output |
 
-The subcircuit is `mimquad VDD VSS EN INP0 INN0 WP0 WN0 INP1 INN1 WP1 WN1 INP2 INN2 WP2 WN2 INP3 INN3 WP3 WN3 VREF OUT` in `spice/mimquad.spice`. In power-down both output devices of the TIA are off and a switch opens between RT and SUM, so OUT rests at VREF through the external load.
+The subcircuit is `mimquad VDD VSS EN INP0 INN0 WP0 WN0 INP1 INN1 WP1 WN1 INP2 INN2 WP2 WN2 INP3 INN3 WP3 WN3 VREF OUT` in `spice/mimquad.spice`. In power-down both output devices of the TIA are off, a switch opens between RT and SUM and a clamp holds OUT at VREF. EN must stay low for 20 ns or more, or for 5 ns or less (design notes, "Minimum EN low time").
 
 ## Use
 
@@ -120,7 +124,7 @@ Outside CI, `make layout` draws the array alone, `make schematic` runs the row b
 | `tests/` | pytest; `tests/cases/` holds the generators of the test records, the test layouts and the ECG-like feature vectors, `tests/faults/` the planted faults |
 | `doc/` | the datasheet, the design review table, the design notes, `plots.py` and `tables.py` (which write the datasheet's curves and its `characteristics.rst`) and the picture of the array |
 
-Four faults are planted, each as a patch that a signoff run applies to a copy: the quad's gates exchanged in the core schematic and the layout script alike (caught by the fullscale row), the output side of an NMOS mirror drawn 10 % wider than its diode side, again in the schematic and the layout script alike (caught by the model's offset row, 204 to 474 nA), the TIA's feedback switch held on in power-down (caught by the power-down total), and a Metal2 line 0.22 um beside the VDDS strap (caught by the rules row, and by the kit's DRC as M2.e).
+Five faults are planted, each as a patch that a signoff run applies to a copy: the quad's gates exchanged in the core schematic and the layout script alike (caught by the fullscale row), the output side of an NMOS mirror drawn 10 % wider than its diode side, again in the schematic and the layout script alike (caught by the model's offset row, 204 to 474 nA), the TIA's feedback switch held on in power-down (caught by the power-down total), the wake delay's ramp hold left out (caught by the wakeup_ramp row, a single 4 us supply ramp), and a Metal2 line 0.22 um beside the VDDS strap (caught by the rules row, and by the kit's DRC as M2.e).
 
 There is no logic in this macro beyond the enable inverters, which are transistors inside the bias block, so there is no logic testbench and no OpenROAD flow.
 
