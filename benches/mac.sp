@@ -14,6 +14,10 @@ xrow vdd 0 en inp0 inn0 wp0 wn0 inp1 inn1 wp1 wn1 inp2 inn2 wp2 wn2 inp3 inn3 wp
 * Start from power-up rather than an operating point. At ss, 0 C the negative full scale with the
 * inputs high and the weights low failed gmin and source stepping and the transient fallback.
 foreach sign 1 -1
+  set name = positive
+  if $sign = -1
+    set name = negative
+  end
   alterparam w0=$sign*0.1
   alterparam w1=$sign*0.1
   alterparam w2=$sign*0.1
@@ -30,16 +34,9 @@ foreach sign 1 -1
 
   * Average the settled output over the last 2 us
   let swing = v(out) - v(vref)
-  meas tran settled avg swing from=18u to=20u
-  if $sign = 1
-    let out_positive = settled
-    let swing_v = abs(out_positive)
-    print out_positive swing_v
-  else
-    let out_negative = settled
-    let swing_v = abs(out_negative)
-    print out_negative swing_v
-  end
+  meas tran out_{$name} avg swing from=18u to=20u
+  let swing_v = abs(out_{$name})
+  print out_{$name} swing_v
 end
 .endc
 .end

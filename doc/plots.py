@@ -23,7 +23,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from mimquad import RecordError, measure  # noqa: E402
-from mimquad.post import log_figure, read_wakes, scale_of  # noqa: E402
+from mimquad.post import (case_wakes, log_figure, ramp_powered,  # noqa: E402
+                          scale_of, wake_peak, wake_window)
 from mimquad.raw import read_raw, select  # noqa: E402
 from mimquad.records import (SINE_FREQ, corner_model, model_thd,  # noqa: E402
                              read_text, row_values)
@@ -160,41 +161,35 @@ def read_wakeup(spec, corner):
     supply = supply_of(folder / f"excursion_{ZERO_CASE}_{TRACKS[0]}.raw")
 
     # find each wake as the post step does, with the supply of the record
-    powered = min(SUPPLY_ON, supply * (1 - 1e-3))
-    wakes = []
-    for case in CASE_LOADS:
-        states = []
-        for track in TRACKS:
-            path = folder / f"excursion_{case}_{track}.raw"
-            for wake in read_wakes(WAKE_VECTORS, path, supply, supply / 2,
-                                   powered):
-                wakes.append(measure_wake(wake, case))
-                states.append(wake["state"])
-        if sorted(states) != sorted(WAKE_STATES):
-            raise RecordError(f"{folder}: {case} wakes from "
-                              f"{', '.join(states)}, not from "
-                              f"{', '.join(WAKE_STATES)}")
+    try:
+        found = case_wakes(WAKE_VECTORS, CASE_LOADS, TRACKS, WAKE_STATES,
+                           lambda case, track:
+                           folder / f"excursion_{case}_{track}.raw",
+                           supply, supply / 2,
+                           ramp_powered(SUPPLY_ON, supply))
+    except RecordError as error:
+        raise RecordError(f"{folder}: {error}") from None
+    wakes = [measure_wake(wake) for wake in found]
     say(f"read {shown(folder)}: {len(wakes)} wakes, VDD {supply:.4g} V")
     return wakes
 
 
-def measure_wake(wake, case):
+def measure_wake(wake):
     time = wake["time"]
     swing = measure.finite_samples("OUT - VREF",
                                    wake["output"] - wake["reference"])
 
     # take the peak over the window as the post step does
-    inside = (time >= wake["start"]) & (time <= wake["end"])
+    inside = wake_window(wake)
     if np.count_nonzero(inside) < 2:
         raise RecordError(f"{wake['source']}: no samples after "
                           f"{wake['state']}")
-    start = np.interp(wake["start"], time, swing)
-    peak = float(max(abs(start), np.max(np.abs(swing[inside]))))
+    start, peak = wake_peak(wake, swing, inside)
 
     # Keep the window from the wake on only. Before it, as VDD ramps or in
     # a sleep, OUT can stray further than the rows count.
-    return {"case": case, "state": wake["state"], "peak": peak,
-            "full_scale": case != ZERO_CASE,
+    return {"case": wake["case"], "state": wake["state"], "peak": peak,
+            "full_scale": wake["case"] != ZERO_CASE,
             "time": np.concatenate([[0], time[inside] - wake["start"]]),
             "swing": np.concatenate([[start], swing[inside]])}
 

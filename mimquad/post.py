@@ -183,24 +183,14 @@ def run_wake(args):
     supply = float(environment_value("SIGNOFF_VDD"))
     threshold = args.threshold if args.threshold is not None else supply / 2
 
-    # start a ramp's wake where VDD reaches the low end of its range, and
-    # 0.1 % lower at a corner that sits there, so that it lies on the ramp
-    powered = min(args.supply_on, supply * (1 - 1e-3))
-
-    wakes = []
-    for case in args.full_scale + args.zero_sum:
-        states = []
-        for track in args.tracks:
-            name = args.raw.format(case=case, track=track)
-            for wake in read_wakes(args, name, supply, threshold, powered):
-                wake.update(case=case, full_scale=case in args.full_scale)
-                wakes.append(wake)
-                states.append(wake["state"])
-
-        # refuse a case whose start states are not the expected ones
-        if sorted(states) != sorted(args.states):
-            raise RecordError(f"{case} wakes from {', '.join(states)}, not "
-                              f"from {', '.join(args.states)}")
+    powered = ramp_powered(args.supply_on, supply)
+    wakes = case_wakes(args, args.full_scale + args.zero_sum, args.tracks,
+                       args.states,
+                       lambda case, track: args.raw.format(case=case,
+                                                           track=track),
+                       supply, threshold, powered)
+    for wake in wakes:
+        wake["full_scale"] = wake["case"] in args.full_scale
 
     # measure each wake
     for wake in wakes:
@@ -219,6 +209,46 @@ def environment_value(name):
     if not value:
         raise RecordError(f"{name} is not set")
     return value
+
+
+def ramp_powered(supply_on, supply):
+    """Supply at which a ramp's wake starts.
+
+    It is the low end of the supply range, and 0.1 % lower at a corner
+    that sits there, so that it lies on the ramp.
+    """
+    return min(supply_on, supply * (1 - 1e-3))
+
+
+def case_wakes(args, cases, tracks, states, record, supply, threshold,
+               powered):
+    """Every wake of each case, from the records that record(case, track)
+    names, refusing a case whose start states are not the expected ones."""
+    wakes = []
+    for case in cases:
+        found = []
+        for track in tracks:
+            for wake in read_wakes(args, record(case, track), supply,
+                                   threshold, powered):
+                wake["case"] = case
+                wakes.append(wake)
+                found.append(wake["state"])
+        if sorted(found) != sorted(states):
+            raise RecordError(f"{case} wakes from {', '.join(found)}, not "
+                              f"from {', '.join(states)}")
+    return wakes
+
+
+def wake_window(wake):
+    """Samples of a wake's record that lie in its window."""
+    return (wake["time"] >= wake["start"]) & (wake["time"] <= wake["end"])
+
+
+def wake_peak(wake, swing, inside):
+    """OUT - VREF at the start of a wake, and its largest magnitude over the
+    window."""
+    start = float(np.interp(wake["start"], wake["time"], swing))
+    return start, float(max(abs(start), np.max(np.abs(swing[inside]))))
 
 
 def read_wakes(args, name, supply, threshold, powered):
@@ -282,15 +312,14 @@ def duration_name(seconds):
 
 def measure_wake(args, wake):
     time = wake["time"]
-    inside = (time >= wake["start"]) & (time <= wake["end"])
+    inside = wake_window(wake)
     length = wake["end"] - wake["start"]
     if length < args.window * (1 - 1e-3) or np.count_nonzero(inside) < 2:
         raise RecordError(f"{wake['source']}: the window after "
                           f"{wake['state']} lasts {length * 1e6:.4g} us, "
                           f"not {args.window * 1e6:.4g} us")
-    swing = wake["output"] - wake["reference"]
-    start = np.interp(wake["start"], time, swing)
-    wake["peak"] = float(max(abs(start), np.max(np.abs(swing[inside]))))
+    _, wake["peak"] = wake_peak(wake, wake["output"] - wake["reference"],
+                                inside)
     if not wake["full_scale"]:
         return
 
@@ -380,6 +409,14 @@ def name_list(text):
     return names
 
 
+def add_wake_vectors(kind):
+    kind.add_argument("--signal", default="v(out)")
+    kind.add_argument("--reference", default="v(vref)")
+    kind.add_argument("--enable", default="v(en)")
+    kind.add_argument("--threshold", type=float,
+                      help="enable threshold in V, else SIGNOFF_VDD / 2")
+
+
 def build_parser():
     parser = Parser(prog="mimquad.post",
                     description="Measure one signoff run and print figures.")
@@ -408,11 +445,7 @@ def build_parser():
 
     settle = kinds.add_parser("settle", help="settling after the enable edge")
     settle.add_argument("--raw", default="wakeup.raw")
-    settle.add_argument("--signal", default="v(out)")
-    settle.add_argument("--reference", default="v(vref)")
-    settle.add_argument("--enable", default="v(en)")
-    settle.add_argument("--threshold", type=float,
-                        help="enable threshold in V, else SIGNOFF_VDD / 2")
+    add_wake_vectors(settle)
     settle.add_argument("--band", type=float, default=0.01)
     settle.add_argument("--hold", type=float, default=20e-6)
     settle.add_argument("--stop", type=float, required=True)
@@ -433,12 +466,8 @@ def build_parser():
                       help="records of each case, each from a supply ramp")
     wake.add_argument("--states", type=name_list, required=True,
                       help="start states that every case must wake from")
-    wake.add_argument("--signal", default="v(out)")
-    wake.add_argument("--reference", default="v(vref)")
-    wake.add_argument("--enable", default="v(en)")
+    add_wake_vectors(wake)
     wake.add_argument("--supply", default="v(vddr)")
-    wake.add_argument("--threshold", type=float,
-                      help="enable threshold in V, else SIGNOFF_VDD / 2")
     wake.add_argument("--supply-on", type=float, default=1.14,
                       help="supply in V at which a ramp's wake starts")
     wake.add_argument("--window", type=float, required=True,
