@@ -378,6 +378,17 @@ Operating points need stepping
    and the operating point at ff_hot, run in a scratch copy before the
    output sink grew,
    with every synapse at full scale agree on 19 nodes to 1 uV.
+   The fold of the wake window under gmin stepping was later removed by
+   the delay that rests at VSS (below, "Wake window held open by the
+   solver"). In the clean-clone run of 781004f no bench fell back to a
+   transient operating point, but nine operating points still needed
+   source stepping after dynamic and true gmin stepping failed: the odd
+   bench at four mismatch samples and the offset bench at one, all at tt,
+   and at tt with the inputs low and the weights high (cmpoint 2) the op,
+   follower_loop and stability benches, with stability at cmpoint 4 too.
+   The op and follower_loop benches hold the schematic synapse alone, so
+   the wake window is not their cause; what the solver cannot place there
+   was not found.
 
 Row
 ---
