@@ -10,7 +10,7 @@ G is near 100 uA/V^2 and RT near 48 kOhm at the typical corner, so one synapse a
 Connecting the macro
 --------------------
 
-Drive each input pair (INPk, INNk) around 0.3 V and each weight pair (WPk, WNk) around 0.8 V. The characterised source impedance is 1 kOhm on every input and weight pin. VREF must sit at half the supply and is characterised through 10 kOhm. In operation it feeds only a gate of the amplifier, and in power-down it holds OUT through your load and carries the current given under power-down below. OUT drives the next stage directly. It is characterised with 2 pF to ground and 100 kOhm to VREF.
+Drive each input pair (INPk, INNk) around 0.3 V and each weight pair (WPk, WNk) around 0.8 V. The characterised source impedance is 1 kOhm on every input and weight pin. VREF must sit at half the supply and is characterised through 10 kOhm. In operation it feeds only a gate of the amplifier, and in power-down it holds OUT through your load and carries the current given under power-down below. OUT must be loaded with 2 pF to ground and 100 kOhm to the VREF pin itself. The TIA's phase margin at ff_cold_wcs relies on that resistor: with a capacitive load alone, or with the resistor returned to the reference ahead of VREF's 10 kOhm, it falls below 45 degrees.
 
 EN high turns the row on. With EN low, the bias turns every current off, both output devices of the TIA are off and a switch opens between RT and the summing node, so OUT rests at VREF through your load. The leakage of the output stage then pulls OUT as far as 13 mV below VREF through 100 kOhm (ff_hot). Hold the inputs and weights at their common modes or leave them driven while the row sleeps. After EN rises, OUT first dips 0.18 to 0.41 V below VREF, 0.4 to 0.8 us after the edge, while the mirrors of the synapses charge, and then settles within 1 % of its final value 0.8 to 1.9 us after the edge (wake-up in the tables below, and the wake-up curve). Start an inference only after that, and do not let the next stage act on OUT during the dip.
 
@@ -35,16 +35,16 @@ The subcircuit is ``mimquad VDD VSS EN INP0 INN0 WP0 WN0 INP1 INN1 WP1 WN1 INP2 
 Operating conditions
 --------------------
 
-================================  ================================
+================================  ======================================================
 Condition                         Range
-================================  ================================
+================================  ======================================================
 Supply VDD                        1.14 to 1.26 V
 Junction temperature              0 to 85 C
 Input and weight, differential    -100 to +100 mV
 Source impedance of each pin      1 kOhm (characterised)
 Source impedance of VREF          10 kOhm (characterised)
-Load on OUT                       2 pF to ground, 100 kOhm to VREF
-================================  ================================
+Load on OUT                       2 pF to ground and 100 kOhm to the VREF pin (required)
+================================  ======================================================
 
 Electrical characteristics
 --------------------------

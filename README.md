@@ -20,7 +20,7 @@ Full scale is +-1 uA a synapse at +-100 mV on input and weight (G = 100 uA/V^2).
 
 The user guide of the macro, with its ports, operating conditions, characteristics per corner and curves, is the [datasheet](doc/datasheet.rst).
 
-Every row that runs a synapse simulates the extraction of the drawn array (`build/layout/synapse_array.gds`, wiring capacitance only) beside the schematic bias and TIA; the op and follower_loop rows run the schematic synapse, because they probe device currents and inner nodes. The table gives each row of `signoff/mimquad.toml` at its worst corner and common-mode point, from the clean-clone run of `.ci/run` of commit d955251 on 8 cores, which took 19 min 2 s. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, slow passives), ss_hot (1.14 V, 85 C, slow passives), ff_hot (1.26 V, 85 C, fast passives) and ff_cold_wcs (1.26 V, 0 C, slow passives). cmpoint selects the common modes: 0 is the centre (0.3 V and 0.8 V), and 1 to 4 the corners of the +-25 mV square (1 both low, 2 inputs low and weights high, 3 inputs high and weights low, 4 both high).
+Every row that runs a synapse simulates the extraction of the drawn array (`build/layout/synapse_array.gds`, wiring capacitance only) beside the schematic bias and TIA; the op and follower_loop rows run the schematic synapse, because they probe device currents and inner nodes. The table gives each row of `signoff/mimquad.toml` at its worst corner and common-mode point, from the clean-clone run of `.ci/run` of commit d955251 on 8 cores, which took 19 min 2 s. The corners are tt (1.20 V, 27 C), ss_cold (1.14 V, 0 C, slow passives), ss_hot (1.14 V, 85 C, slow passives), ff_hot (1.26 V, 85 C, fast passives) and ff_cold_wcs (1.26 V, 0 C, slow passives). cmpoint selects the common modes: 0 is the centre (0.3 V and 0.8 V), and 1 to 4 the corners of the +-25 mV square (1 both low, 2 inputs low and weights high, 3 inputs high and weights low, 4 both high). The stability row holds with the datasheet's load alone, 2 pF to ground and 100 kOhm to the VREF pin.
 
 
 | Row | Limit | Worst | Where | Status |
